@@ -1,0 +1,22 @@
+* Pierce start-up inverter
+.subckt startup XIN XOUT EN MEDIUM MID VDDH VSS
+
+* Enable inverter
+xmenp enb EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static after handoff
+xmenn enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+cwenb enb VSS 1f $ wire load
+
+* Gain pair
+xmp XOUT XIN ps VDDH sg13_lv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 0.3 uA near VDDH/2 for 300 kohm of negative resistance
+xmn XOUT XIN ns VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ balanced against the PMOS at VDDH/2
+xmpe ps enb VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, a few kohm against a Mohm pair
+xmne ns EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+cwps ps VSS 1f $ wire load
+cwns ns VSS 1f $ wire load
+
+* Feedback resistor
+xmf XIN enb XOUT VDDH sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ tens of Mohm in moderate inversion, so pad leakage moves XIN little
+
+* Bias to mid once on the medium pair
+xmb XIN MEDIUM MID VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same scale as the feedback resistor
+.ends startup
