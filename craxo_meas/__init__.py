@@ -1,0 +1,1 @@
+"""Cycle measurements for craxo benches."""
