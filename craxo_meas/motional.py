@@ -34,11 +34,17 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def cycle_edges(time, signal, what):
+    """Rising zero crossings, failing unless they bound two whole cycles."""
+    edges = rising_crossings(time, signal)
+    if len(edges) < 3:
+        raise MeasurementError(f"fewer than two whole cycles of {what}")
+    return edges
+
+
 def cycle_amplitudes(time, current):
     """Peak amplitude of each whole cycle, from its RMS value."""
-    edges = rising_crossings(time, current)
-    if len(edges) < 3:
-        raise MeasurementError("fewer than two whole cycles of motional current")
+    edges = cycle_edges(time, current, "motional current")
     amplitudes = []
     for start, stop in zip(edges[:-1], edges[1:]):
         grid = np.linspace(start, stop, 400)
@@ -68,10 +74,7 @@ def surplus_pct(time, current, rm, lm):
 
 def swing_mvpp(time, voltage):
     """Mean peak-to-peak swing over the whole cycles of a pin voltage."""
-    centred = voltage - np.mean(voltage)
-    edges = rising_crossings(time, centred)
-    if len(edges) < 3:
-        raise MeasurementError("fewer than two whole cycles of pin voltage")
+    edges = cycle_edges(time, voltage - np.mean(voltage), "pin voltage")
     swings = []
     for start, stop in zip(edges[:-1], edges[1:]):
         window = (time >= start) & (time <= stop)
