@@ -1,0 +1,40 @@
+# craxo build
+
+PDK_ROOT ?= /opt/pdk
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIG := signoff/craxo.toml
+CORNER ?= typical
+
+.PHONY: all sequencer run test signoff tables clean
+
+all: sequencer
+
+# Synthesise the sequencer and write its gate netlist as SPICE
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/stdcell.lib:
+	mkdir -p $(@D)
+	ln -sf $(STDCELL_LIB) $@
+
+build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.ys build/sequencer/stdcell.lib
+	TMPDIR=/tmp yosys -q -l build/sequencer/synth.log rtl/synth.ys
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer.v tools/netlist_spice.py
+	python3 tools/netlist_spice.py $< -o $@
+
+# Run the steady whole-macro bench at one corner
+run: all
+	signoff sim $(CONFIG) steady --corner $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Regenerate the committed sizing tables
+tables:
+	python3 tools/tables.py
+
+clean:
+	rm -rf build

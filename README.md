@@ -6,13 +6,15 @@ always-on real-time clock. An NMOS/PMOS switch pair on a low supply pair
 160 mVpp with no static bias.
 
 ```
-make        # not in place yet
-make test   # python3 -m pytest -q tests
+make && make run   # build the sequencer netlist, run the steady whole-macro bench at typical
+make test          # unit tests of the measurement code
 ```
 
-The project's sign-off is the `signoff` command (`signoff run
-signoff/craxo.toml`). Only SIGNOFF PASS is signed off. The configuration is
-not written yet, and every row stands open in signoff/pending.
+The project needs the `signoff` command, which is its sign-off (`make signoff`
+runs `signoff run signoff/craxo.toml`). Only SIGNOFF PASS is signed off. Every
+row and part that is not met or not built yet stands open in signoff/pending,
+which CI prints. CI (.ci/run) installs what it uses, builds from source, runs
+the tests and the sign-off.
 
 ## State
 
