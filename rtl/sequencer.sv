@@ -24,7 +24,7 @@ module sequencer (
     localparam logic [4:0] LOCK_FIRST = 5'd16;
     localparam logic [4:0] LOCK_LAST = 5'd31;
 
-    logic       medium;
+    logic       medium_rail;
     logic       run;
     logic       dll_run;
     logic [4:0] count;
@@ -33,7 +33,7 @@ module sequencer (
     logic       run_slow;
     logic       active;
 
-    logic       medium_next;
+    logic       medium_rail_next;
     logic       run_next;
     logic [4:0] count_next;
 
@@ -43,18 +43,18 @@ module sequencer (
 
     // Next phase and count
     always_comb begin
-        medium_next = medium;
+        medium_rail_next = medium_rail;
         run_next    = run;
         count_next  = count + 5'd1;
         if (run) begin
             run_next = 1'b1;
         end else if (GAP) begin
-            medium_next = 1'b0;
+            medium_rail_next = 1'b0;
             count_next  = 5'd0;
-        end else if (!medium && count == QUALIFY_LAST) begin
-            medium_next = 1'b1;
+        end else if (!medium_rail && count == QUALIFY_LAST) begin
+            medium_rail_next = 1'b1;
             count_next  = LOCK_FIRST;
-        end else if (medium && count == LOCK_LAST) begin
+        end else if (medium_rail && count == LOCK_LAST) begin
             run_next = 1'b1;
         end
     end
@@ -62,16 +62,16 @@ module sequencer (
     // Rising-edge state
     always_ff @(posedge CLK or negedge active) begin
         if (!active) begin
-            medium  <= 1'b0;
-            run     <= 1'b0;
-            count   <= 5'd0;
-            dll_run <= 1'b0;
+            medium_rail <= 1'b0;
+            run         <= 1'b0;
+            count       <= 5'd0;
+            dll_run     <= 1'b0;
         end else begin
-            medium  <= medium_next;
-            run     <= run_next;
-            count   <= count_next;
+            medium_rail <= medium_rail_next;
+            run         <= run_next;
+            count       <= count_next;
             // Register DLL_RUN to keep the LOCK to RUN handoff free of glitches
-            dll_run <= medium_next && (!run_next || count_next[4:1] == 4'd0);
+            dll_run     <= medium_rail_next && (!run_next || count_next[4:1] == 4'd0);
         end
     end
 
@@ -96,8 +96,8 @@ module sequencer (
     assign FE_EN      = active;
     assign STARTUP_EN = active && !run;
     assign GAP_EN     = active && !run;
-    assign MEDIUM     = medium;
-    assign DLL_PRE    = active && !medium;
+    assign MEDIUM     = medium_rail;
+    assign DLL_PRE    = active && !medium_rail;
     assign DLL_RUN    = dll_run;
     assign DRIVE_EN   = run;
     assign CLK_VALID  = run_slow && en_sync[0];
