@@ -33,42 +33,42 @@ xdrv_b_n phase_b phase_b_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.10
 * Medium ladder, VSS to VDDH in four steps
 * Phase A puts flying capacitor k across levels k-1 and k, phase B across k and k+1.
 xfly1 top1 bottom1 cap_cmim w=223.6u l=223.6u $ 75 pF
-xs1_bottom_a bottom1 phase_a VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ thick oxide, off at zero gate drive
-xs1_top_a top1 phase_a VSSM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
-xs1_bottom_b bottom1 phase_b VSSM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
-xs1_top_b top1 phase_b_n MID VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.6 V of drive at MID, pairs with the nmos
-xs1_top_bn top1 phase_b MID VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ conducts while MID is still low
+xs1_bottom_a bottom1 phase_a VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ thick oxide, off at zero gate drive, wide for its 0.4 V overdrive at the slow corner
+xs1_top_a top1 phase_a VSSM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
+xs1_bottom_b bottom1 phase_b VSSM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
+xs1_top_b top1 phase_b_n MID VDDM sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.6 V of drive at MID, pairs with the nmos, 4x for the slow corner
+xs1_top_bn top1 phase_b MID VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts while MID is still low, 4x for the slow corner
 
 xfly2 top2 bottom2 cap_cmim w=223.6u l=223.6u $ 75 pF
-xs2_bottom_a bottom2 phase_a VSSM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
-xs2_top_a top2 phase_a_n MID VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.6 V of drive at MID
-xs2_top_an top2 phase_a MID VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ conducts while MID is still low
-xs2_bottom_b bottom2 phase_b_n MID VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.6 V of drive at MID
-xs2_bottom_bn bottom2 phase_b MID VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ conducts while MID is still low
-xs2_top_b top2 phase_b_n VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
+xs2_bottom_a bottom2 phase_a VSSM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
+xs2_top_a top2 phase_a_n MID VDDM sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.6 V of drive at MID, 4x for the slow corner
+xs2_top_an top2 phase_a MID VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts while MID is still low, 4x for the slow corner
+xs2_bottom_b bottom2 phase_b_n MID VDDM sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.6 V of drive at MID, 4x for the slow corner
+xs2_bottom_bn bottom2 phase_b MID VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts while MID is still low, 4x for the slow corner
+xs2_top_b top2 phase_b_n VDDM VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
 
 xfly3 top3 bottom3 cap_cmim w=223.6u l=223.6u $ 75 pF
-xs3_bottom_a bottom3 phase_a_n MID VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.6 V of drive at MID
-xs3_bottom_an bottom3 phase_a MID VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ conducts while MID is still low
-xs3_top_a top3 phase_a_n VDDM VDDH sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
-xs3_bottom_b bottom3 phase_b_n VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
-xs3_top_b top3 phase_b_n VDDH VDDH sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ thick oxide, off at zero gate drive
+xs3_bottom_a bottom3 phase_a_n MID VDDM sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.6 V of drive at MID, 4x for the slow corner
+xs3_bottom_an bottom3 phase_a MID VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts while MID is still low, 4x for the slow corner
+xs3_top_a top3 phase_a_n VDDM VDDH sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
+xs3_bottom_b bottom3 phase_b_n VDDM VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
+xs3_top_b top3 phase_b_n VDDH VDDH sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ thick oxide, off at zero gate drive, wide for its 0.4 V overdrive at the slow corner
 
 * Low ladder, VSSM to VDDM in three steps
 xfly4 top4 bottom4 cap_cmim w=228u l=228u $ 78 pF
-xs4_bottom_a bottom4 phase_a VSSM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
-xs4_top_a top4 phase_a VSSL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.7 V of drive with body bias
-xs4_bottom_b bottom4 phase_b VSSL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.7 V of drive with body bias
-xs4_top_b top4 phase_b_n VDDL VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.7 V of drive
-xs4_top_bn top4 phase_b VDDL VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ conducts while VDDL is still low
+xs4_bottom_a bottom4 phase_a VSSM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
+xs4_top_a top4 phase_a VSSL VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.7 V of drive with body bias, 4x for the slow corner
+xs4_bottom_b bottom4 phase_b VSSL VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.7 V of drive with body bias, 4x for the slow corner
+xs4_top_b top4 phase_b_n VDDL VDDM sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.7 V of drive, 4x for the slow corner
+xs4_top_bn top4 phase_b VDDL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ conducts while VDDL is still low
 
 xfly5 top5 bottom5 cap_cmim w=228u l=228u $ 78 pF
-xs5_bottom_a bottom5 phase_a VSSL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.7 V of drive with body bias
-xs5_top_a top5 phase_a_n VDDL VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.7 V of drive
-xs5_top_an top5 phase_a VDDL VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ conducts while VDDL is still low
-xs5_bottom_b bottom5 phase_b_n VDDL VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.7 V of drive
-xs5_bottom_bn bottom5 phase_b VDDL VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ conducts while VDDL is still low
-xs5_top_b top5 phase_b_n VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.9 V of overdrive
+xs5_bottom_a bottom5 phase_a VSSL VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.7 V of drive with body bias, 4x for the slow corner
+xs5_top_a top5 phase_a_n VDDL VDDM sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.7 V of drive, 4x for the slow corner
+xs5_top_an top5 phase_a VDDL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ conducts while VDDL is still low
+xs5_bottom_b bottom5 phase_b_n VDDL VDDM sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.7 V of drive, 4x for the slow corner
+xs5_bottom_bn bottom5 phase_b VDDL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ conducts while VDDL is still low
+xs5_top_b top5 phase_b_n VDDM VDDM sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of overdrive
 
 * Rail reservoirs
 xres_vssm VSSM VSS cap_cmim w=258.2u l=258.2u $ 100 pF
