@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with no
+simulation, and then fixed. The table keeps each failing case that held, the
+fix, and the test or run that covers it. A case marked open has no covering
+run yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 16
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - critical
+     - The sequencer was clocked only through an output stage on the medium
+       pair, still at 0 V, and the ladder clock came from the sequencer, so
+       the rails never rose.
+     - The state register resets to START, and the output buffer's input
+       stage runs on VDDH until LOCK, so the sequencer and the ladder run from
+       the first fe edge.
+     - handoff bench from 0 V rails (open)
+   * - R2
+     - critical
+     - With the derived rails at 0 V the P switch conducts in START through a
+       forward-biased drain junction and 0.6 V of gate drive, leaving less
+       than Rm of negative resistance.
+     - The P switch and its gate drivers sit in n-wells at VDDH, and a VDDH
+       pull-up holds the P gate high while DRIVE_EN is low.
+     - startup bench (rneg_kohm with the core and every derived rail at 0 V)
+   * - R3
+     - critical
+     - A pulse T/16 from the peak with k = 0.7 at 1.3 V swings 207 mVpp.
+     - Pulse centres within T/32 of the XOUT extremes and k from 0.3 to 0.6.
+     - steady bench prints pp_offset_pct and pn_offset_pct, dll bench
+   * - R4
+     - major
+     - A half-period lock fits the line to the fe high time, so an offset
+       moves the N pulse by tens of degrees.
+     - The line locks over a whole period from one rising fe edge to the next,
+       and both pulses are timed from the rising edge.
+     - dll bench, steady bench
+   * - R5
+     - major
+     - At the lowest qualification swing a 15 mV front-end offset puts CLK
+       duty below 40 %.
+     - Front-end offset below 10 mV and a qualification swing of 85 to
+       115 mVpp.
+     - handoff mismatch rows (open)
+   * - R6
+     - major
+     - The handoff bench could not reach two DLL bursts within 100 cycles.
+     - Qualification counts both fe edges and the first burst starts at
+       handoff.
+     - handoff bench (open)
+   * - R7
+     - major
+     - EN low as an asynchronous reset cut the last CLK high phase short.
+     - PD alone resets asynchronously. In RUN, EN is synchronised on the
+       falling clock edge and clears CLK_VALID there.
+     - sequencer bench (clk_valid_last_high_whole), handoff bench (open)
+   * - R8
+     - major
+     - A missed fe edge could not restart qualification.
+     - A retriggerable gap timer on VDDH restarts it after 0.7 to 1.3 periods
+       with no edge.
+     - gaptimer bench
+   * - R9
+     - major
+     - The ladder droops 21 mV and 38 mV at fe/8 with the reference design's
+       capacitors.
+     - 75 pF and 78 pF flying capacitors and 100 pF on each inner rail.
+     - steady bench prints low_span_mv and medium_span_mv, ladder bench
+   * - R10
+     - major
+     - Gear integration damps the crystal, and a large macro overruns the run
+       budget.
+     - Trapezoidal integration with a T/500 step, and the sequencer may run
+       under d_cosim in every run but steady.
+     - CPU time of each run in the README
+   * - R11
+     - minor
+     - The output buffer's share did not cover the CLK load and the
+       sequencer's clock pins.
+     - The sequencer clock passes one kit buffer on VDDD, and the output
+       buffer is budgeted at 2.5 nW.
+     - steady bench (sequencer_nw)
+   * - R12
+     - minor
+     - The XIN bias to mid pulled XIN toward 0 V in START, when mid is not yet
+       up.
+     - The XIN bias is connected from SETTLE on.
+     - startup bench (XIN bias off)
+   * - R13
+     - major
+     - A handoff bench preset well above qualification hides a front end that
+       hands over at 60 mVpp.
+     - The handoff bench bisects its own qualification swing and starts 0.2 %
+       below it, and the front end has a deliberate threshold on VDDH.
+     - frontend bench (qualify_mvpp), handoff bench (open)
+   * - R14
+     - major
+     - The state register can power up in RUN with no clock, and EN cannot
+       leave it.
+     - PD must be high while VDDH and VDDD rise, and the reset test starts
+       from unknown state with that sequence.
+     - Icarus reset test (open)
+   * - R15
+     - major
+     - The rails are far from final after a few ladder cycles, so a front end
+       moved early loses its trip point.
+     - The ladder runs at fe until handoff, and the front end moves at LOCK,
+       after 40 ladder cycles.
+     - ladder bench (rail centre within 10 mV after 40 cycles from 0 V at
+       every corner)
+   * - R16
+     - major
+     - A front end biased by the medium rails alone has no gain at the slow
+       corner.
+     - On the medium pair its current is set by the delay line's bias.
+     - frontend bench (medium_min_mvpp) at every corner
+   * - R17
+     - major
+     - Mismatch, the move and the handoff step together give 38.8 % duty at
+       the lowest qualification swing.
+     - The error budget is split 7, 3 and 3 mV, and the self-bias settles
+       within 2 cycles of the move.
+     - handoff mismatch rows (open)
+   * - R18
+     - major
+     - A separate front-end deck draws other mismatch than the macro deck.
+     - The bisection runs short transients of the macro deck itself.
+     - handoff bench (open)
