@@ -7,7 +7,7 @@ CORNER ?= typical
 
 .PHONY: all sequencer run test signoff tables clean
 
-all: sequencer
+all: sequencer sequencer-cosim build/sequencer/preset_run.ic
 
 # Synthesise the sequencer and write its gate netlist as SPICE
 sequencer: build/sequencer/sequencer.spice
@@ -21,6 +21,10 @@ build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.ys build/sequencer/stdce
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer.v tools/netlist_spice.py
 	python3 tools/netlist_spice.py $< -o $@
+
+# Preset the gate-level sequencer into RUN for the steady-state benches
+build/sequencer/preset_run.ic: build/sequencer/sequencer.v tools/seq_preset.py
+	python3 tools/seq_preset.py --netlist $< --state RUN --count 30 --prefix xcraxo.xsequencer --vdd vdd > $@
 
 # Run the steady whole-macro bench at one corner
 run: all
@@ -38,3 +42,13 @@ tables:
 
 clean:
 	rm -rf build
+
+# Sequencer cosim
+# The RTL compiled for Icarus, which circuit/sequencer_cosim.spice runs under d_cosim
+.PHONY: sequencer-cosim
+
+sequencer-cosim: build/sequencer/sequencer.vvp
+
+build/sequencer/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<

@@ -10,7 +10,7 @@ voff off 0 0
 
 * START state around the crystal pins
 xstartup xin xout enable off off vddh 0 startup
-xfrontend xin fe enable off vddh off off 0 frontend
+xfrontend xin fe enable off off off vddh off off 0 frontend
 xcore off off off xout vddh off off off off 0 core
 cfe fe 0 5f
 

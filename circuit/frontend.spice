@@ -1,88 +1,143 @@
 * Crystal front end
-.subckt frontend XIN FE EN MEDIUM VDDH VDDM VSSM VSS
+.subckt frontend XIN FE EN MEDIUM NBIAS PBIAS VDDH VDDM VSSM VSS
 
 * Decode the rail select
 * Thick oxide keeps the decode at femtoamps while the block is off.
 xmedn_p medium_n MEDIUM VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum thick oxide
-xmedn_n medium_n MEDIUM VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum thick oxide
-xenn_p en_n EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-xenn_n en_n EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-xhighn_p1 high_n EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand pull-up
-xhighn_p2 high_n medium_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand pull-up
-xhighn_n1 high_n EN high_stack VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand stack
-xhighn_n2 high_stack medium_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand stack
-xhigh_p high high_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-xhigh_n high high_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-xmedn1_p1 med_n EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand pull-up
-xmedn1_p2 med_n MEDIUM VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand pull-up
-xmedn1_n1 med_n EN med_stack VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand stack
-xmedn1_n2 med_stack MEDIUM VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nand stack
-xmed_p med med_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-xmed_n med med_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
-cwmedium_n medium_n VSS 1f $ wire load
-cwen_n en_n VSS 1f $ wire load
-cwhigh_n high_n VSS 1f $ wire load
-cwhigh_stack high_stack VSS 0.5f $ wire load
-cwhigh high VSS 1f $ wire load
-cwmed_n med_n VSS 1f $ wire load
-cwmed_stack med_stack VSS 0.5f $ wire load
-cwmed med VSS 1f $ wire load
+xmedn_n medium_n MEDIUM VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xenn_p en_n EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xenn_n en_n EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhighn_p1 high_n EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhighn_p2 high_n medium_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhighn_n1 high_n EN high_stack VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhighn_n2 high_stack medium_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhigh_p high high_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhigh_n high high_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmedn1_p1 med_n EN VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmedn1_p2 med_n MEDIUM VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmedn1_n1 med_n EN med_stack VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmedn1_n2 med_stack MEDIUM VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmed_p med med_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmed_n med med_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwmedium_n medium_n VSS 1f
+cwen_n en_n VSS 1f
+cwhigh_n high_n VSS 1f
+cwhigh_stack high_stack VSS 0.5f
+cwhigh high VSS 1f
+cwmed_n med_n VSS 1f
+cwmed_stack med_stack VSS 0.5f
+cwmed med VSS 1f
 
 * Rail switches
-* Every switch well sits at VDDH, so no junction forward-biases whichever pair is selected.
-xtop_high top high_n VDDH VDDH sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tens of nA at most, drop below a millivolt
+* Every switch well sits at VDDH, so no junction forward-biases while the medium pair is at 0 V.
+xtop_high top high_n VDDH VDDH sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a few uA on VDDH, drop of millivolts
 xtop_med top med_n VDDM VDDH sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ only 0.9 V of gate drive
-xbot_high bottom high VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ full gate drive
+xbot_high bottom high VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full gate drive
 xbot_med bottom med VSSM VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.9 V of gate drive with body bias
-cwtop top VSS 2f $ wire load
-cwbottom bottom VSS 2f $ wire load
+cwtop top VSS 3f
+cwbottom bottom VSS 3f
 
-* Coupling and feedback capacitors
-* The ratio sets a gain of four at 32 kHz, independent of the corner, so the
-* qualification swing rests on the shaping hysteresis alone.
-xcin XIN in cap_cmim w=11.5u l=11.5u $ 200 fF, large against the 15 fF core gates
-xcfb amp in cap_cmim w=5.8u l=5.8u $ 50 fF, gain 4
+* Starving of the gain stage
+* Each header copies the bias diode once and each footer carries twice the
+* header capacity, so on the medium pair the header always sets the
+* current and the nmos inputs alone carry the signal. Replicas in every
+* stage then share one trip point.
+xhead1a top1 PBIAS top top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1:1 copy of the bias diode
+xhead1b top1 PBIAS top top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ second copy, 1.2 nA in all
+xfoot1a bot1 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1:1 copy
+xfoot1b bot1 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot1c bot1 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot1d bot1 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 4x, stays in triode
+xbyp1_p top1 high_n top VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ rail bias on VDDH
+xbyp1_n bot1 high bottom VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ rail bias on VDDH
+cwtop1 top1 VSS 1f
+cwbot1 bot1 VSS 1f
+
+* Coupling capacitor
+xcin XIN in cap_cmim w=10u l=10u $ 150 fF against about 12 fF of gate
 
 * Pseudo-resistor
-* Anti-parallel diode-connected pmos pairs, gigaohms near zero bias and a
-* fast slew for a large start-up error. The devices are wide and short on
-* purpose because their off current must swamp the junction and gate
-* leakage of the input node, or the output settles away from the trip point.
-* Two elements in series halve the swing across each, which keeps the
-* 32 kHz output swing from rectifying into a bias shift.
-xpr_a1 pr pr amp top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 pA of zero-bias leakage, about 1.3 Gohm per element at typical
-xpr_b1 amp amp pr top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror image of xpr_a1
-xpr_a2 in in pr top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as xpr_a1
-xpr_b2 pr pr in top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as xpr_a1
-cwpr pr VSS 0.5f $ wire load
-cwin in VSS 1f $ wire load
+* Two anti-parallel pairs in series, so each element sees half the output
+* swing. The devices are wide and short on purpose, because their off
+* current must swamp the leakage of the input node. Each well is tied to
+* its own source, since a well at the rail raises the threshold and
+* slows the self-bias by two decades.
+xpr_a1 pr pr amp amp sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1.3 Gohm per element near zero bias
+xpr_b1 amp amp pr pr sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpr_a2 in in pr pr sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpr_b2 pr pr in in sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cwpr pr VSS 0.5f
+cwin in VSS 1f
 
-* Core inverter, double stacked
-xcore_p1 core_p in top top sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2.5 nA self-biased on the medium pair, 75 nA on VDDH
-xcore_p2 amp in core_p top sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stacked for output resistance
-xcore_n2 amp in core_n VSS sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stacked for output resistance
-xcore_n1 core_n in bottom VSS sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ trip about 0.23 V above VSSM, body effect
-cwcore_p core_p VSS 0.5f $ wire load
-cwcore_n core_n VSS 0.5f $ wire load
-cwamp amp VSS 1f $ wire load
+* Gain stage, double stacked
+xcore_p1 core_p in top1 top sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ short and wide, carries the header current at slow
+xcore_p2 amp in core_p top sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xcore_n2 amp in core_n VSS sg13_lv_nmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ weak inversion at 1.2 nA
+xcore_n1 core_n in bot1 VSS sg13_lv_nmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+cwcore_p core_p VSS 0.5f
+cwcore_n core_n VSS 0.5f
 
-* Schmitt trigger
-xsch_p1 sch_p amp top top sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ core sizes, so the thresholds center on the core trip point
-xsch_p2 sch amp sch_p top sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same
-xsch_pf sch_p sch bottom top sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ hysteresis feedback
-xsch_n2 sch amp sch_n VSS sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ core sizes
-xsch_n1 sch_n amp bottom VSS sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same
-xsch_nf sch_n sch top VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ hysteresis feedback
-cwsch_p sch_p VSS 0.5f $ wire load
-cwsch_n sch_n VSS 0.5f $ wire load
-cwsch sch VSS 1f $ wire load
+* Diode-connected load
+* A one-third replica of the gain stage with its input on the output.
+* The gain is the width ratio, 3, on both rail pairs and at every corner.
+xload_p1 load_p amp top1 top sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xload_p2 amp amp load_p top sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xload_n2 amp amp load_n VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xload_n1 load_n amp bot1 VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+cwload_p load_p VSS 0.5f
+cwload_n load_n VSS 0.5f
+cwamp amp VSS 1f
 
-* Output inverters
-xbuf_p fe_n sch top top sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, sharp input
-xbuf_n fe_n sch bottom VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xout_p FE fe_n top top sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one inverter input
-xout_n FE fe_n bottom VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-cwfe_n fe_n VSS 1f $ wire load
+* Starving of the shaping stages
+xhead2a top2 PBIAS top top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same current density as the gain stage
+xhead2b top2 PBIAS top top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot2a bot2 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot2b bot2 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot2c bot2 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot2d bot2 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbyp2_p top2 high_n top VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbyp2_n bot2 high bottom VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhead3a top3 PBIAS top top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ edge rate matched to the second stage
+xhead3b top3 PBIAS top top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot3a bot3 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot3b bot3 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot3c bot3 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfoot3d bot3 NBIAS bottom VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbyp3_p top3 high_n top VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbyp3_n bot3 high bottom VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwtop2 top2 VSS 1f
+cwbot2 bot2 VSS 1f
+cwtop3 top3 VSS 1f
+cwbot3 bot3 VSS 1f
+
+* Comparator, a replica of the gain stage with its load
+xsch_p1 sch_p amp top2 top sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gain stage plus load, so the trip points match
+xsch_p2 sch amp sch_p top sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsch_n2 sch amp sch_n VSS sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsch_n1 sch_n amp bot2 VSS sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+cwsch_p sch_p VSS 0.5f
+cwsch_n sch_n VSS 0.5f
+cwsch sch VSS 1f
+
+* Hysteresis, on VDDH only
+xhys_n hys_top sch sch_n VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the upper threshold
+xhys_p hys_bot sch sch_p top sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the lower threshold
+xhys_top hys_top high_n VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhys_bot hys_bot high VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwhys_top hys_top VSS 0.5f
+cwhys_bot hys_bot VSS 0.5f
+
+* Edge stage
+* Both shaping stages are header-limited on their rising edge, so every FE
+* edge passes exactly one slow transition and the duty cycle keeps its balance.
+xedge_p fe_n sch top3 top sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xedge_n fe_n sch bot3 VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwfe_n fe_n VSS 1f
+
+* Output inverter
+xout_p FE fe_n top top sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the outbuf input
+xout_n FE fe_n bottom VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+cwfe FE VSS 1f
 
 * Hold FE low while disabled
 xhold FE en_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ thick oxide, no leak at the 0.3 V low level

@@ -20,3 +20,63 @@ twice, and the two thick-oxide ones four times. bench/ladder.sp then gives
 -9.3 mV at slow, -6.4 mV at typical and -6.4 mV at fast (schematic). Widening
 the mid switches further changed nothing, so the rest is the charge sharing
 itself. The added gate charge at fe/8 is a few femtojoules a cycle.
+
+Transients stop with 'timestep too small'
+-----------------------------------------
+Transients of the front end, of the delay-line bench and of the gate-level
+sequencer stop within a few cycles with a time step near 1e-19 s, each time at
+a switching edge, while the node that ngspice names (XIN, fe) is only the one
+with the largest capacitor. The same front-end deck stops or finishes
+depending on a single wire-load value, the tolerance options or the solver,
+so the cause is not in one block. No tolerance setting made it robust
+(reltol down to 1e-6, abstol, vntol, chgtol, trtol, itl4, gmin, Gear with
+orders 1 and 2). A maximum step of 5 ns lets the front-end deck finish and a
+2 ns step the gate-level sequencer, at about twelve times the cost of the
+planned T/500 step. The whole macro is not run until this is solved. The
+d_cosim form of the sequencer runs 100 cycles at typical in 90 s.
+
+Held delay drifted by a cell
+----------------------------
+With DLL_RUN low the pump node floated, and the thin-oxide PMOS cut switch at
+zero drive leaked it into the hold node, so the line drifted 0.96 cells over
+30 held cycles. The cut PMOS is now thick oxide beside a thin-oxide NMOS, and
+the hold capacitor went from 1.5 pF to 3 pF (-0.36 cells at typical).
+
+Delay line locked on 22 periods at the slow corner
+--------------------------------------------------
+With 1.5 pF and a pump of twelve times the bias current, the first burst
+cycle stepped the hold node 111 mV and the delay jumped from 0.2 T to 4 T.
+The 3 pF capacitor halves that step, and the slow corner locks in 3 cycles.
+
+Pulses early by two percent
+---------------------------
+Tap 32 carried three gate loads, so the other cells ran fast and both pulses
+came about 2 % of a period early. It now drives one inverter.
+
+Sequencer reset looped through its own state
+--------------------------------------------
+The first RTL built its asynchronous reset from a term that included the RUN
+register, which the reset clears, and Yosys reported a logic loop. The reset
+is now built from PD, EN and a falling-edge register that only PD clears.
+
+Gap timer follows leakage
+-------------------------
+The gap timer's ramp is charged by the off current of a 14 um PMOS. It trips
+after 0.945 periods at typical, never within 2.5 periods at slow and after
+0.017 periods at fast, because leakage moves by orders of magnitude over the
+corners. It needs a current ratioed to the period, for example from a
+capacitor switched by fe.
+
+Front-end reference follows leakage
+-----------------------------------
+A thin-oxide NMOS with its gate tied to its source gave 53 pA at typical,
+1.9 pA at slow and 1.5 nA at fast, no better than a rail-biased inverter. The
+front end now mirrors the delay line's starving bias (NBIAS, PBIAS), whose
+current is set by the locked delay.
+
+Pseudo-resistor too slow to settle
+----------------------------------
+With the pseudo-resistor wells tied to the stage rail, the reverse body bias
+raised their resistance about a hundredfold, and the input had settled only
+to 0.33 V against 0.57 V at the output after 10 cycles. Each well is now tied
+to its own source.

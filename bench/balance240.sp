@@ -1,0 +1,5 @@
+craxo energy balance from 240 mVpp
+.param vpp=0.24
+.include $ROOT/build/sequencer/preset_run.ic
+.include $ROOT/bench/macro.inc
+.end

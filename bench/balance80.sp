@@ -1,0 +1,5 @@
+craxo energy balance from 80 mVpp
+.param vpp=0.08
+.include $ROOT/build/sequencer/preset_run.ic
+.include $ROOT/bench/macro.inc
+.end

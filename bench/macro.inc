@@ -1,0 +1,58 @@
+* craxo whole-macro harness in RUN
+* The including deck sets vpp, the preset swing, and includes the sequencer
+* preset for RUN.
+.include $ROOT/circuit/craxo.spice
+.include $ROOT/build/sequencer/sequencer.spice
+.param period=30.5135u
+.param ncycles=100
+.param ctot=7.25p cm=2.3129f vcm={-vpp*ctot/cm}
+
+* Locked hold voltage of the delay line at each corner, from bench/dll.sp
+.param hold={vdd < 1.15 ? 0.324 : (vdd < 1.25 ? 0.508 : 0.811)}
+
+* Supplies
+vh vddh 0 {vdd}
+vd vddd 0 {vdd}
+vdrive vdrive 0 {vdd}
+vio vio 0 {vddio}
+vsub sub! 0 0
+
+* Crystal, with the motional charge of the preset swing stepped in at t = 0
+cp xin xout 1.5p
+rm xout arm1 30k
+lm arm1 arm2 10.2k
+vpre arm3 arm2 pwl(0 0 1n {vcm})
+cmot arm3 xin 2.3129f
+
+* Pins with pads and load capacitors
+xpadin xin vio 0 xtalpad_merged
+xpadout xout vio 0 xtalpad_merged
+cloadin xin 0 10p
+cloadout xout 0 10p
+
+* Control pins from kit buffers
+ven en_source 0 {vdd}
+vpd pd_source 0 0
+xbuf_en en en_source vdrive 0 sg13g2_buf_1
+xbuf_pd pd pd_source vdrive 0 sg13g2_buf_1
+
+* Macro and its output loads
+xcraxo xin xout en pd clk clk_valid vddh vddd 0 craxo
+xcapture captured captured_n clk clk_valid vdrive vdrive 0 sg13g2_dfrbp_1
+cwclk clk 0 20f
+cwclk_valid clk_valid 0 20f
+
+* Presets of pins, rails and hold node
+.ic v(xin)={vdd/2+vpp/2} v(xout)={vdd/2-vpp/2}
+.ic v(xcraxo.vddm)={0.75*vdd} v(xcraxo.vssm)={0.25*vdd} v(xcraxo.mid)={0.5*vdd}
+.ic v(xcraxo.vddl)={vdd*7/12} v(xcraxo.vssl)={vdd*5/12}
+.ic v(xcraxo.xdll.hold)={hold}
+
+.option method=trap rshunt=1e15
+.tran 61n {ncycles*period} 0 61n
+.save v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) i(vpre) i(vh) i(vd)
+.save v(xcraxo.vddl) v(xcraxo.vssl) v(xcraxo.vddm) v(xcraxo.vssm)
+.control
+run
+wrdata macro.txt v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) i(vpre) i(vh) i(vd) v(xcraxo.vddl) v(xcraxo.vssl) v(xcraxo.vddm) v(xcraxo.vssm)
+.endc

@@ -1,0 +1,5 @@
+craxo steady pulsed operation at 160 mVpp
+.param vpp=0.16
+.include $ROOT/build/sequencer/preset_run.ic
+.include $ROOT/bench/macro.inc
+.end
