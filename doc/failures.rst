@@ -35,6 +35,15 @@ orders 1 and 2). A maximum step of 5 ns lets the front-end deck finish and a
 planned T/500 step. The whole macro is not run until this is solved. The
 d_cosim form of the sequencer runs 100 cycles at typical in 90 s.
 
+A kit flip-flop alone shows a related fault (tests/cases/toggle_flop.sp). Wired
+as a divider by two, its 50th Q rise should come near 2.99 ms. Trapezoidal
+integration with a 61 ns step gave 2.81 ms, and Gear or a 5 ns step gave
+1.50 ms, where Q followed CLK. In a run with a 1 ns step the falling CLK edge,
+both inner clock phases and the slave latch all changed within one step. A
+ring of five kit inverters gives a plausible 26 ps a stage, and a MOS gate
+charged through 1 Mohm gives the time constant of its gate capacitance, so
+the device charges are present. The cause is not found yet.
+
 Held delay drifted by a cell
 ----------------------------
 With DLL_RUN low the pump node floated, and the thin-oxide PMOS cut switch at

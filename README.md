@@ -3,10 +3,21 @@
 craxo is a 32.768 kHz crystal-oscillator hard macro in IHP SG13G2 for an
 always-on real-time clock. An NMOS/PMOS switch pair on a low supply pair
 (VDDL, VSSL) is pulsed at each XOUT peak, so the crystal swings about
-160 mVpp with no static bias.
+160 mVpp with no static bias. A plain Pierce inverter starts the crystal, a
+sequencer hands over to the pulsed loop once the oscillation qualifies, and a
+switched-capacitor ladder makes the medium and low supplies from VDDH.
 
 ```
-make && make run   # build the sequencer netlist, run the steady whole-macro bench at typical
+ XIN --+------------------+                      XOUT <-- core (level converters,
+       |                  |                        ^       switch pair on VDDL/VSSL)
+   startup (Pierce)   frontend --fe--> dll (32 cells) --taps--> pulsegen --PP/PN--+
+       |                  |   \--> gaptimer
+ XOUT -+               outbuf --> CLK, sequencer clock
+ VDDH --> ladder --> VDDM/VSSM, mid, VDDL/VSSL        sequencer (EN, PD) --> CLK_VALID
+```
+
+```
+make && make run   # build the sequencer views, run the steady whole-macro bench at typical (does not run yet)
 make test          # unit tests of the measurement code
 ```
 
@@ -16,23 +27,44 @@ row and part that is not met or not built yet stands open in signoff/pending,
 which CI prints. CI (.ci/run) installs what it uses, builds from source, runs
 the tests and the sign-off.
 
-## State
+## Blocks
 
 | Block | File | State |
 |---|---|---|
 | core | circuit/core.spice | level converters and switch pair, first cut |
-| ladder | circuit/ladder.spice | first cut, not yet run in a whole-macro bench |
-| startup | circuit/startup.spice | first cut |
-| xtalpad | circuit/xtalpad.spice | kit analog pad with 1 pF |
+| ladder | circuit/ladder.spice | first cut, settles within 10 mV in 40 cycles at every corner |
+| startup | circuit/startup.spice | first cut, meets its negative resistance at every corner |
+| xtalpad | circuit/xtalpad.spice | kit analog pad with 1 pF, and a merged form for long runs |
+| frontend | circuit/frontend.spice | first cut, its transients stop with 'timestep too small' |
+| outbuf | circuit/outbuf.spice | first cut, not simulated |
+| gaptimer | circuit/gaptimer.spice | first cut, meets its window at typical only |
+| dll, pulsegen | circuit/dll.spice, circuit/pulsegen.spice | first cut, locks at typical and slow |
+| sequencer | rtl/sequencer.sv | synthesised to kit cells, and a d_cosim form |
+| craxo | circuit/craxo.spice | assembled, does not run yet |
+
+The whole macro does not run yet. Transients of the front end, the delay-line
+bench and the gate-level sequencer stop with 'timestep too small', and a kit
+flip-flop wired as a divider toggles on both clock edges in ngspice
+(doc/failures.rst, tests/cases/toggle_flop.sp). Every row that this blocks is
+listed in signoff/pending.
 
 ## Results
 
-| Figure | Value | Run | Source |
-|---|---|---|---|
-| energy surplus at 160 mVpp, core with bench-timed 1.9 us pulses | +51 % | bench/drive.sp, typical, 100 cycles, 211 s CPU | schematic |
-| swing at XOUT after 100 cycles from 160 mVpp | 179 mVpp | same run | schematic |
-| VDDH current, core with crystal | 1.54 nA | same run | schematic |
+Every figure below comes from the schematic, run by `signoff run
+signoff/craxo.toml` (typical 1.2 V 27 C, slow 1.1 V 0 C, fast 1.3 V 70 C).
 
-The surplus shows that the pulsed pair sustains the crystal. The pulses come
-from bench sources, not from the DLL, so this is no figure of the
-specification.
+| Figure | Typical | Slow | Fast | Bench | CPU per corner |
+|---|---|---|---|---|---|
+| start-up negative resistance, derived rails at 0 V (kOhm) | 303 | 230 | 302 | bench/startup.sp | 3 s |
+| VDDM and VSSM centre against VDDH/2 after 40 ladder cycles from 0 V (mV) | -6.2 | -9.3 | -6.4 | bench/ladder.sp | 12 s |
+| merged pad against kit pad, capacitance (%) | 0.0001 | 0.0001 | 0.0001 | bench/pad.sp | 2 s |
+| merged pad against kit pad, leakage (%) | 3.9 | 9.2 | 0.4 | bench/pad.sp | 2 s |
+| gap timer trip (periods) | 0.945 | no trip | 0.017 | bench/gaptimer.sp | 9 s |
+
+An earlier design run of the core with its crystal and bench-timed pulses
+(bench/drive.sp, typical, 100 cycles, 211 s CPU) gave +51 % energy surplus at
+160 mVpp and 1.54 nA from VDDH. Those pulses came from bench sources, so this
+is no figure of the specification. The delay line locked in 5 cycles at
+typical and 3 at slow in a design run of bench/dll.sp before that bench began
+to stop early, with pulse centres -1.7 % and -2.2 % of a period from the XOUT
+extremes at typical.
