@@ -42,7 +42,14 @@ integration with a 61 ns step gave 2.81 ms, and Gear or a 5 ns step gave
 both inner clock phases and the slave latch all changed within one step. A
 ring of five kit inverters gives a plausible 26 ps a stage, and a MOS gate
 charged through 1 Mohm gives the time constant of its gate capacitance, so
-the device charges are present. The cause is not found yet.
+the device charges are present. With a 5 ns maximum step one step of 1.4 ns
+spanned the falling CLK edge, both inner clock phases and the master latch,
+and the flip-flop lost its state. With a 10 ps maximum step the same edge
+resolves over tens of picoseconds and the flip-flop holds. The step control
+therefore does not shorten the step for nodes that carry only kit MOS charge,
+and a kit cell, which has no wire capacitors, is integrated across its own
+races. The project's own blocks carry a wire capacitor on every internal net,
+which the step control does see, but they still stop as described above.
 
 Held delay drifted by a cell
 ----------------------------
