@@ -45,10 +45,8 @@ cxout xout 0 11.5p
 
 * Solver options
 * The 1 Pohm shunt on every node lets the slow-corner operating point
-* converge. It leaks below a femtoamp from the hold node. Trapezoidal
-* integration rings point by point on the stiff FE node and stops at the fast
-* corner. Gear is used because the bench has no crystal for it to damp.
-.option method=gear reltol=1e-4 rshunt=1e15
+* converge. It leaks below a femtoamp from the hold node.
+.option method=trap reltol=1e-4 rshunt=1e15
 .control
 save v(vddh) v(fe) v(xdll.tap32) v(xcore.ngate) v(xcore.pgate) i(vddm) i(vssm) v(xdll.hold)
 echo "running 52 cycles"

@@ -36,12 +36,21 @@ cwcut_a cut_a VSS 0.3f
 cwcut_b cut_b VSS 0.3f
 
 * FECLK driver
-xfeclk_p FECLK shift_n VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one buffer and the clock gate
-xfeclk_n FECLK shift_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfeclk_p FECLK shift_n VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ thick oxide for power-down leakage, drives one buffer and the clock gate
+xfeclk_n FECLK shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ thick oxide
 cwfeclk FECLK VSS 1f
 
 * Gate CLK with CLK_VALID
-* The kit's latch clock gate samples CLK_VALID while FECLK is low, so a
-* change of CLK_VALID in a high phase cannot cut or start a pulse.
-xgate CLK FECLK CLK_VALID VDDH VSS sg13g2_lgcp_1
+* The sequencer moves CLK_VALID only just after a falling clock edge, while
+* FECLK is low, so a plain AND gate can neither cut nor start a pulse. Thick
+* oxide keeps the gate's leakage in the picoamps at the fast corner, where the
+* kit's latch clock gate leaks 10 nA.
+xand_pa clk_n FECLK VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum thick oxide
+xand_pb clk_n CLK_VALID VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum thick oxide
+xand_na clk_n FECLK and_stack VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, doubled width
+xand_nb and_stack CLK_VALID VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked, doubled width
+xclk_p CLK clk_n VDDH VDDH sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 fF of load in tens of ns at the slow corner
+xclk_n CLK clk_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the pmos
+cwclk_n clk_n VSS 1f $ wire load
+cwand_stack and_stack VSS 0.5f $ wire load
 .ends outbuf

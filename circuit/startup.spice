@@ -9,8 +9,8 @@ cwenb enb VSS 1f $ wire load
 * Gain pair
 xmp XOUT XIN ps VDDH sg13_lv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 0.3 uA near VDDH/2 for 300 kohm of negative resistance
 xmn XOUT XIN ns VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ balanced against the PMOS at VDDH/2
-xmpe ps enb VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, a few kohm against a Mohm pair
-xmne ns EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xmpe ps enb VDDH VDDH sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick-oxide switch, tens of kohm against a Mohm pair, picoamps off
+xmne ns EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ thick-oxide switch
 cwps ps VSS 1f $ wire load
 cwns ns VSS 1f $ wire load
 

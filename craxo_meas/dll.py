@@ -162,21 +162,25 @@ def measure(path, pre_edges=2, run_edges=20, held_edges=30, frontend_delay=FRONT
     pn = worst_offset_pct(ngate, edges, periods[first:held_end], 0.25, frontend_delay)
     pp = worst_offset_pct(pgate, edges, periods[first:held_end], 0.75, frontend_delay)
 
+    # Read the hold node where the burst ends
+    hold = float(np.interp(fe_edges[run_end], time, wave["hold"]))
+
     # Weigh held and running cycles as in RUN, 2 running in every 32
     vddm, vssm = 0.75 * vdd, 0.25 * vdd
-    held = average_power(time, vddm, wave["iddm"], vssm, wave["issm"],
+    held_power = average_power(time, vddm, wave["iddm"], vssm, wave["issm"],
                          fe_edges[run_end], fe_edges[held_end - 1])
     running = average_power(time, vddm, wave["iddm"], vssm, wave["issm"],
                             fe_edges[run_end - 4], fe_edges[run_end])
-    power = (30 * held + 2 * running) / 32
+    power = (30 * held_power + 2 * running) / 32
     return {
         "lock_cycles": lock,
         "droop_cells": droop,
         "pn_offset_pct": pn,
         "pp_offset_pct": pp,
         "dll_nw": 1e9 * power,
-        "dll_held_nw": 1e9 * held,
+        "dll_held_nw": 1e9 * held_power,
         "dll_running_nw": 1e9 * running,
+        "hold_v": hold,
         "cell_delay_us": 1e6 * float(np.mean(delays[run_end:held_end])) / CELLS,
     }
 

@@ -96,3 +96,25 @@ With the pseudo-resistor wells tied to the stage rail, the reverse body bias
 raised their resistance about a hundredfold, and the input had settled only
 to 0.33 V against 0.57 V at the output after 10 cycles. Each well is now tied
 to its own source.
+
+Power-down current from thin-oxide leakage
+------------------------------------------
+The first power-down run drew 26 nA at the fast corner (1.3 V, 70 C), against
+the 10 nA limit. Splitting VDDH by block gave 14.4 nA in the output buffer,
+4.8 nA in the gap timer, 3.7 nA in the start-up inverter and 2.5 nA in the
+core. Of the buffer's share, 10 nA was the kit's latch clock gate. That gate
+is now a thick-oxide AND, which is glitch-free because the sequencer moves
+CLK_VALID only while FECLK is low, and the FECLK driver and the start-up
+enable switches are thick oxide too. The run then gave 19.3 nA at fast and
+1.3 nA at typical (bench/powerdown.sp, schematic). The gap timer's ramp PMOS
+and the remaining thin-oxide gates on VDDH still have to go.
+
+Delay-line bench stopped on its own stimulus
+--------------------------------------------
+The bench's FE stand-in was a kit inverter whose supply pins moved from VDDH
+to the medium pair in cycle 5, and the typical run stopped there with a
+timestep too small on fe. FE now comes from sources in series (a VDDH-level
+pulse for six cycles, then a medium-level pulse and the 0.3 V offset) through
+20 kohm. Typical and slow then run to the end (lock in 5 and 3 cycles). The
+fast corner still stops at 92 us, with trapezoidal ringing on the pulse gates
+before the stop.

@@ -70,6 +70,7 @@ def test_known_figures(bench):
     assert figures["pn_offset_pct"] == pytest.approx(-1.0, abs=0.02)
     assert figures["pp_offset_pct"] == pytest.approx(2.0, abs=0.02)
     assert figures["dll_nw"] == pytest.approx(2.0, rel=0.01)
+    assert figures["hold_v"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("lock, droop", [(3, -0.8), (10, 0.9)])

@@ -55,16 +55,18 @@ signoff/craxo.toml` (typical 1.2 V 27 C, slow 1.1 V 0 C, fast 1.3 V 70 C).
 
 | Figure | Typical | Slow | Fast | Bench | CPU per corner |
 |---|---|---|---|---|---|
-| start-up negative resistance, derived rails at 0 V (kOhm) | 303 | 230 | 302 | bench/startup.sp | 3 s |
+| start-up negative resistance, derived rails at 0 V (kOhm) | 295 | 225 | 295 | bench/startup.sp | 3 s |
 | VDDM and VSSM centre against VDDH/2 after 40 ladder cycles from 0 V (mV) | -6.2 | -9.3 | -6.4 | bench/ladder.sp | 12 s |
 | merged pad against kit pad, capacitance (%) | 0.0001 | 0.0001 | 0.0001 | bench/pad.sp | 2 s |
 | merged pad against kit pad, leakage (%) | 3.9 | 9.2 | 0.4 | bench/pad.sp | 2 s |
 | gap timer trip (periods) | 0.945 | no trip | 0.017 | bench/gaptimer.sp | 9 s |
+| delay-line lock from precharge (cycles) | 5 | 3 | stops | bench/dll.sp | 140 s |
+| N and P pulse centres against the XOUT extremes (% of period) | -1.75, -0.78 | -0.92, +1.50 | stops | bench/dll.sp | same run |
+| delay line and pulse generator power (nW) | 2.05 | 1.36 | stops | bench/dll.sp | same run |
+| analog current in power-down (nA) | 1.27 | not run | 19.3 | bench/powerdown.sp | about 2 min |
 
 An earlier design run of the core with its crystal and bench-timed pulses
 (bench/drive.sp, typical, 100 cycles, 211 s CPU) gave +51 % energy surplus at
 160 mVpp and 1.54 nA from VDDH. Those pulses came from bench sources, so this
-is no figure of the specification. The delay line locked in 5 cycles at
-typical and 3 at slow in a design run of bench/dll.sp before that bench began
-to stop early, with pulse centres -1.7 % and -2.2 % of a period from the XOUT
-extremes at typical.
+is no figure of the specification. The power-down row is held at the fast
+corner only, and the bench's slow run is not judged.
