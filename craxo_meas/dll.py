@@ -5,9 +5,8 @@ import sys
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
+from . import motional
+from .motional import MeasurementError
 
 
 COLUMNS = ("vddh", "fe", "tap32", "ngate", "pgate", "iddm", "issm", "hold")
@@ -17,18 +16,8 @@ FRONTEND_DELAY = 0.5e-6
 
 def load(path):
     """Read the bench's wrdata file into named columns."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
-        raise MeasurementError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path} has time that does not increase")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+    time, values = motional.load(path, len(COLUMNS), rows=100, exact=True)
+    return time, dict(zip(COLUMNS, values))
 
 
 def crossings(time, signal, level, rising, hysteresis=0.1):

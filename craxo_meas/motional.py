@@ -9,13 +9,17 @@ class MeasurementError(ValueError):
     pass
 
 
-def load(path, columns):
-    """Read an ngspice wrdata file, returning time and the named columns."""
+def load(path, columns, rows=10, exact=False):
+    """Read an ngspice wrdata file, returning time and the named columns.
+
+    With exact set, the file must hold no more columns than asked for.
+    """
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if data.shape[1] < 2 * columns or data.shape[0] < 10:
+    too_few = data.shape[1] < 2 * columns or (exact and data.shape[1] != 2 * columns)
+    if too_few or data.shape[0] < rows:
         raise MeasurementError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds values that are not finite")
