@@ -37,11 +37,9 @@ def figures(time, wave, supply):
     maxima, minima = cycles.extremes(time, wave["xout"], edges)
 
     # Switch pulses: the P gate falls to VSS, the N gate rises to VDDH
-    p_falls_start, p_rises_stop = (cycles.crossings(time, wave["pgate"], supply / 2, rising=False),
-                                   cycles.crossings(time, wave["pgate"], supply / 2, rising=True))
+    p_rises, p_falls, p_short = cycles.logic_edges(time, wave["pgate"], supply)
     n_rises, n_falls, n_short = cycles.logic_edges(time, wave["ngate"], supply)
-    _, _, p_short = cycles.logic_edges(time, wave["pgate"], supply)
-    p_counts, p_offsets = cycles.pulse_offsets(edges, cycles.pulse_centres(p_falls_start, p_rises_stop), maxima)
+    p_counts, p_offsets = cycles.pulse_offsets(edges, cycles.pulse_centres(p_falls, p_rises), maxima)
     n_counts, n_offsets = cycles.pulse_offsets(edges, cycles.pulse_centres(n_rises, n_falls), minima)
 
     # Clock edges against crystal cycles
