@@ -1,21 +1,14 @@
 * craxo whole-macro harness in RUN
 * The including deck sets vpp, the preset swing, and includes the sequencer
 * preset for RUN.
-.include $ROOT/circuit/craxo.spice
-.include $ROOT/build/sequencer/sequencer.spice
+.param pd_level=0
+.include $ROOT/bench/pins.inc
 .param period=30.5135u
 .param ncycles=100
 .param ctot=7.25p cm=2.3129f vcm={-vpp*ctot/cm}
 
 * Locked hold voltage of the delay line at each corner, from bench/dll.sp
 .param hold={vdd < 1.15 ? 0.324 : (vdd < 1.25 ? 0.508 : 0.811)}
-
-* Supplies
-vh vddh 0 {vdd}
-vd vddd 0 {vdd}
-vdrive vdrive 0 {vdd}
-vio vio 0 {vddio}
-vsub sub! 0 0
 
 * Crystal, with the motional charge of the preset swing stepped in at t = 0
 cp xin xout 1.5p
@@ -29,18 +22,6 @@ xpadin xin vio 0 xtalpad_merged
 xpadout xout vio 0 xtalpad_merged
 cloadin xin 0 10p
 cloadout xout 0 10p
-
-* Control pins from kit buffers
-ven en_source 0 {vdd}
-vpd pd_source 0 0
-xbuf_en en en_source vdrive 0 sg13g2_buf_1
-xbuf_pd pd pd_source vdrive 0 sg13g2_buf_1
-
-* Macro and its output loads
-xcraxo xin xout en pd clk clk_valid vddh vddd 0 craxo
-xcapture captured captured_n clk clk_valid vdrive vdrive 0 sg13g2_dfrbp_1
-cwclk clk 0 20f
-cwclk_valid clk_valid 0 20f
 
 * Presets of pins, rails and hold node
 .ic v(xin)={vdd/2+vpp/2} v(xout)={vdd/2-vpp/2}

@@ -1,13 +1,6 @@
 craxo power-down current
-.include $ROOT/circuit/craxo.spice
-.include $ROOT/build/sequencer/sequencer.spice
-
-* Supplies
-vh vddh 0 {vdd}
-vd vddd 0 {vdd}
-vdrive vdrive 0 {vdd}
-vio vio 0 {vddio}
-vsub sub! 0 0
+.param pd_level={vdd}
+.include $ROOT/bench/pins.inc
 
 * Crystal at rest
 cp xin xout 1.5p
@@ -20,18 +13,6 @@ xpadin xin vio 0 xtalpad
 xpadout xout vio 0 xtalpad
 cloadin xin 0 10p
 cloadout xout 0 10p
-
-* PD high, EN high, from kit buffers
-ven en_source 0 {vdd}
-vpd pd_source 0 {vdd}
-xbuf_en en en_source vdrive 0 sg13g2_buf_1
-xbuf_pd pd pd_source vdrive 0 sg13g2_buf_1
-
-* Macro and its output loads
-xcraxo xin xout en pd clk clk_valid vddh vddd 0 craxo
-xcapture captured captured_n clk clk_valid vdrive vdrive 0 sg13g2_dfrbp_1
-cwclk clk 0 20f
-cwclk_valid clk_valid 0 20f
 
 * Start the derived rails discharged, as after a long power-down
 .ic v(xcraxo.vddm)=0 v(xcraxo.vssm)=0 v(xcraxo.mid)=0 v(xcraxo.vddl)=0 v(xcraxo.vssl)=0

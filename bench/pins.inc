@@ -1,0 +1,23 @@
+* craxo supplies, control pins and output loads
+* The including deck sets pd_level and places the crystal and the pads.
+.include $ROOT/circuit/craxo.spice
+.include $ROOT/build/sequencer/sequencer.spice
+
+* Supplies
+vh vddh 0 {vdd}
+vd vddd 0 {vdd}
+vdrive vdrive 0 {vdd}
+vio vio 0 {vddio}
+vsub sub! 0 0
+
+* Control pins from kit buffers
+ven en_source 0 {vdd}
+vpd pd_source 0 {pd_level}
+xbuf_en en en_source vdrive 0 sg13g2_buf_1
+xbuf_pd pd pd_source vdrive 0 sg13g2_buf_1
+
+* Macro and its output loads
+xcraxo xin xout en pd clk clk_valid vddh vddd 0 craxo
+xcapture captured captured_n clk clk_valid vdrive vdrive 0 sg13g2_dfrbp_1
+cwclk clk 0 20f
+cwclk_valid clk_valid 0 20f
