@@ -44,11 +44,11 @@ clean:
 	rm -rf build
 
 # Sequencer cosim
-# The RTL compiled for Icarus, which circuit/sequencer_cosim.spice runs under d_cosim
+# The RTL and its preset wrapper compiled for Icarus, which circuit/sequencer_cosim.spice runs under d_cosim
 .PHONY: sequencer-cosim
 
-sequencer-cosim: build/sequencer/sequencer.vvp
+sequencer-cosim: build/sequencer/sequencer_preset.vvp
 
-build/sequencer/sequencer.vvp: rtl/sequencer.sv
+build/sequencer/sequencer_preset.vvp: rtl/sequencer.sv bench/sequencer_preset.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s sequencer_preset -o $@ $^

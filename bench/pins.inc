@@ -1,7 +1,7 @@
 * craxo supplies, control pins and output loads
-* The including deck sets pd_level and places the crystal and the pads.
+* The including deck sets pd_level, places the crystal and the pads, and
+* includes the sequencer as gates or under d_cosim.
 .include $ROOT/circuit/craxo.spice
-.include $ROOT/build/sequencer/sequencer.spice
 
 * Supplies
 vh vddh 0 {vdd}

@@ -1,6 +1,7 @@
 craxo power-down current
 .param pd_level={vdd}
 .include $ROOT/bench/pins.inc
+.include $ROOT/build/sequencer/sequencer.spice
 
 * Crystal at rest
 cp xin xout 1.5p

@@ -1,22 +1,27 @@
 * Sequencer under d_cosim
-.subckt sequencer_cosim CLK EN PD GAP FE_EN STARTUP_EN XIN_BIAS GAP_EN MEDIUM DLL_PRE DLL_RUN DRIVE_EN CLK_VALID LAD_CLK VDDD VSS
+.subckt sequencer CLK EN PD GAP FE_EN STARTUP_EN XIN_BIAS GAP_EN MEDIUM DLL_PRE DLL_RUN DRIVE_EN CLK_VALID LAD_CLK VDDD VSS
 
 * Input buffers
 * Every pin passes through a kit buffer on VDDD, so the analog side sees real
-* edges and real loads. The RTL is compiled by make sequencer-cosim.
+* edges and real loads. The RTL with its preset wrapper is compiled by make sequencer-cosim.
 xbuf_clk clk_b CLK VDDD VSS sg13g2_buf_1
 xbuf_en en_b EN VDDD VSS sg13g2_buf_1
 xbuf_pd pd_b PD VDDD VSS sg13g2_buf_1
 xbuf_gap gap_b GAP VDDD VSS sg13g2_buf_1
 
+* RUN preset
+* With seq_preset = 1 the registers hold RUN, late in its frame, for the first 2 ns, so a
+* bench can start in steady operation.
+vpreset preset_a VSS pwl(0 {seq_preset*vdd} 2n {seq_preset*vdd} 2.1n 0)
+
 * Bridges into the logic
-aadc [clk_b en_b pd_b gap_b] [clk_d en_d pd_d gap_d] seq_adc
+aadc [clk_b en_b pd_b gap_b preset_a] [clk_d en_d pd_d gap_d preset_d] seq_adc
 .model seq_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 
 * Logic in the order of the module ports
-alogic [clk_d en_d pd_d gap_d]
+alogic [clk_d en_d pd_d gap_d preset_d]
 + [fe_en_d startup_en_d xin_bias_d gap_en_d medium_d dll_pre_d dll_run_d drive_en_d clk_valid_d lad_clk_d] seq_logic
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_preset.vvp"]
 
 * Bridges out of the logic
 adac [fe_en_d startup_en_d xin_bias_d gap_en_d medium_d dll_pre_d dll_run_d drive_en_d clk_valid_d lad_clk_d]
@@ -50,4 +55,4 @@ cwire_dll_run dll_run_a VSS 1f
 cwire_drive_en drive_en_a VSS 1f
 cwire_clk_valid clk_valid_a VSS 1f
 cwire_lad_clk lad_clk_a VSS 1f
-.ends sequencer_cosim
+.ends sequencer
