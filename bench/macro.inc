@@ -1,26 +1,13 @@
 * craxo whole-macro harness in RUN
-* The including deck sets vpp, the preset swing, and includes the sequencer
-* preset for RUN.
-.param pd_level=0
+* The including deck sets vpp, the preset swing, and ncycles, and includes
+* the sequencer, preset in RUN.
+.param pd_level=0 pd_release=1 en_stop=1
 .include $ROOT/bench/pins.inc
+.include $ROOT/bench/crystal.inc
 .param period=30.5135u
-.param ctot=7.25p cm=2.3129f vcm={-vpp*ctot/cm}
 
 * Locked hold voltage of the delay line at each corner, from bench/dll.sp
 .param hold={vdd < 1.15 ? 0.324 : (vdd < 1.25 ? 0.508 : 0.811)}
-
-* Crystal, with the motional charge of the preset swing stepped in at t = 0
-cp xin xout 1.5p
-rm xout arm1 30k
-lm arm1 arm2 10.2k
-vpre arm3 arm2 pwl(0 0 1n {vcm})
-cmot arm3 xin 2.3129f
-
-* Pins with pads and load capacitors
-xpadin xin vio 0 xtalpad_merged
-xpadout xout vio 0 xtalpad_merged
-cloadin xin 0 10p
-cloadout xout 0 10p
 
 * Presets of pins, rails and hold node
 .ic v(xin)={vdd/2+vpp/2} v(xout)={vdd/2-vpp/2}

@@ -1,5 +1,5 @@
 craxo power-down current
-.param pd_level={vdd}
+.param pd_level={vdd} pd_release=1 en_stop=1
 .include $ROOT/bench/pins.inc
 .include $ROOT/build/sequencer/sequencer.spice
 
