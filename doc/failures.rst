@@ -207,3 +207,32 @@ a matched comparator. The bench part with the delay line took 14.5 CPU minutes
 at typical, against 2.2 minutes without it. Neither change is in the
 circuit or the bench yet.
 
+
+Handoff run off its bias point
+------------------------------
+The first handoff runs preset XIN and XOUT about VDDH/2. The start-up
+inverter biases both pins at its own trip point (0.538 V at typical, 0.490 V
+at slow and 0.595 V at fast, from bench/startup.sp), and its feedback
+resistor takes about ten cycles to pull them there, so the front end's
+input stepped by about 60 mV through its coupling capacitor in the first
+cycles. bench/handoff.sp now presets the pins about that trip point.
+
+Handoff run stops at front-end edges
+------------------------------------
+With the pins preset at the trip point, five-cycle START runs of the whole
+macro (sequencer under d_cosim, typical) stopped with 'timestep too small'
+at a VDDH-level FE edge, usually in a diode of the XIN pad. Every
+trapezoidal setting tried stopped, between 22 us and 117 us: trtol 0.3 with
+chgtol 1e-18, trtol 1 or 3 with chgtol 1e-16 or 1e-15, reltol 1e-3, the
+sparse solver in place of KLU, shunts of 1e15 ohm, shunt capacitors of 1e-18
+to 1e-16 F, and pad diodes without their series resistance. So did runs with
+the ladder clock, the gap timer, the delay line's input or the output
+buffer's input tied low, and with the sequencer replaced by constant levels.
+The front end, start-up inverter, crystal and pads alone completed, and
+adding the core, the delay line's bias or the front end's loads made that
+deck stop too, so no single block is the cause. Gear completed the five
+cycles (238 s, 3600 points a cycle), with about 1000 points at each FE edge,
+half of them in the ladder's phase changes. bench/handoff.sp therefore uses
+Gear, which costs about 2 kohm of the start-up inverter's 300 kohm. At that
+cost the handoff bench with its bisection takes over an hour of CPU at one
+corner, so it is not in CI yet.
