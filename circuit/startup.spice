@@ -18,5 +18,9 @@ cwns ns VSS 1f $ wire load
 xmf XIN enb XOUT VDDH sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ tens of Mohm in moderate inversion, so pad leakage moves XIN little
 
 * Bias to mid once on the medium pair
-xmb XIN MEDIUM MID VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same scale as the feedback resistor
+* A thick-oxide device near its threshold gives about 0.4 Gohm at typical and
+* 14 Mohm at fast, where the pad pushes about 0.8 nA into XIN and must be
+* held. A thin-oxide one was only 1 Mohm, which loaded the crystal with about
+* 100 kohm in RUN.
+xmb XIN MEDIUM MID VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends startup
