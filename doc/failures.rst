@@ -236,3 +236,15 @@ half of them in the ladder's phase changes. bench/handoff.sp therefore uses
 Gear, which costs about 2 kohm of the start-up inverter's 300 kohm. At that
 cost the handoff bench with its bisection takes over an hour of CPU at one
 corner, so it is not in CI yet.
+
+XIN bias loaded the crystal
+---------------------------
+The start-up block's bias from XIN to mid, closed from SETTLE on, was a
+0.15/20 um thin-oxide NMOS with its gate at VDDH. The model bench's AC run
+found it to be about 1 Mohm, which loads the crystal with some 100 kohm in
+series. It turned the start-up inverter's -296 kohm into +108 kohm in
+SETTLE and LOCK at typical, and it held the settled swing at 117 and 99 mVpp
+at typical and slow (model). A 0.3/10 um thick-oxide NMOS with the same gate
+is 0.4 Gohm at typical, 25 Gohm at slow and 14 Mohm at fast, where it must
+hold XIN against about 0.8 nA from the pad. The model bench then gives 163,
+141 and 179 mVpp.
