@@ -68,8 +68,8 @@ def figures(time, wave, supply):
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: python3 -m craxo_meas.macro WRDATA_FILE (with SIGNOFF_VDD set)")
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--cosim"):
+        sys.exit("usage: python3 -m craxo_meas.macro WRDATA_FILE [--cosim] (with SIGNOFF_VDD set)")
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / argv[1]
     print(f"macro: reading {path}", file=sys.stderr)
     try:
@@ -80,6 +80,10 @@ def main(argv):
         sys.exit("macro: SIGNOFF_VDD is not set")
     except (MeasurementError, ValueError) as error:
         sys.exit(f"macro: {error}")
+
+    # Under d_cosim VDDD feeds only the kit buffers around the RTL
+    if len(argv) == 3:
+        results["cosim_buffers_nw"] = results.pop("sequencer_nw")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

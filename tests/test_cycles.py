@@ -142,3 +142,23 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         macro.main(["macro", "macro.txt"])
     assert stop.value.code != 0
+
+
+def write_run(path, time, wave):
+    columns = []
+    for name in macro.COLUMNS:
+        columns += [time, wave[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_cosim_run_names_the_buffer_power(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "macro.txt", *ideal_run())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    macro.main(["macro", "macro.txt", "--cosim"])
+    printed = capsys.readouterr().out
+    assert "cosim_buffers_nw = 6" in printed and "sequencer_nw" not in printed
+    macro.main(["macro", "macro.txt"])
+    assert "sequencer_nw = 6" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        macro.main(["macro", "macro.txt", "--gates"])
