@@ -50,7 +50,10 @@ cxout xout 0 11.5p
 * FE node (20 kOhm into a few femtofarads) and then stops at a converter edge.
 * The step is held to 50 ns because the core's level converters flip within
 * one longer step, and once that Newton solve fails the run does not recover.
-.option method=gear trtol=1 reltol=1e-4 rshunt=1e15
+* gmin is cut from 1 pS to 1 fS because the default put about 2 pA on the
+* hold node, fifty times its leakage at typical, and the held line drifted
+* by up to 0.7 cells.
+.option method=gear trtol=1 reltol=1e-4 rshunt=1e15 gmin=1e-15
 .control
 * Print time to 12 digits. The default resolves only 1 ps at 1 ms, and steps
 * at a converter edge are shorter, which leaves repeated times in dll.txt.

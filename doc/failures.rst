@@ -248,3 +248,19 @@ at typical and slow (model). A 0.3/10 um thick-oxide NMOS with the same gate
 is 0.4 Gohm at typical, 25 Gohm at slow and 14 Mohm at fast, where it must
 hold XIN against about 0.8 nA from the pad. The model bench then gives 163,
 141 and 179 mVpp.
+
+Pulses early at the fast corner, mended
+---------------------------------------
+Two more causes lay under the early pulses. The thin-oxide up switch of the
+charge pump leaked 0.4 nA at fast with no drive, a tenth of the pump
+current, which alone pushed the hold node up by about 3 mV a cycle and drove
+the first attempt's line past lock. And ngspice's default gmin of 1 pS puts
+about 2 pA on the hold node, some fifty times its real leakage at typical,
+so the held line drifted by itself (droop -0.44 cells at typical, -0.67 at
+fast). The line now has an input cell ahead of the 32 locked cells, so the
+first locked cell sees a tap-shaped edge, its own bias branch with
+minimum-length starving devices, a thick-oxide up switch and a stacked down
+switch, and bench/dll.sp sets gmin to 1 fS. Both pulse centres then lie
+within T/32 at every corner (bench/dll.sp, schematic), and the bench
+completes under Gear with trtol 1 and under the trapezoidal rule with trtol
+0.3 and chgtol 1e-18.
