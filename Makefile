@@ -5,7 +5,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 CONFIG := signoff/craxo.toml
 CORNER ?= typical
 
-.PHONY: all sequencer run test signoff tables clean
+.PHONY: all sequencer run balance test signoff tables clean
 
 all: sequencer sequencer-cosim build/sequencer/preset_run.ic
 
@@ -29,6 +29,11 @@ build/sequencer/preset_run.ic: build/sequencer/sequencer.v tools/seq_preset.py
 # Run the steady whole-macro bench at one corner
 run: all
 	signoff sim signoff/run.toml steady --corner $(CORNER)
+
+# Run the two energy-balance benches at one corner, which CI does not run yet
+balance: all
+	signoff sim signoff/run.toml balance80 --corner $(CORNER)
+	signoff sim signoff/run.toml balance240 --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

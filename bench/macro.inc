@@ -7,10 +7,14 @@
 .param period=30.5135u
 
 * Locked hold voltage of the delay line at each corner, from bench/dll.sp
-.param hold={vdd < 1.15 ? 0.324 : (vdd < 1.25 ? 0.508 : 0.811)}
+.param hold={vdd < 1.15 ? 0.317 : (vdd < 1.25 ? 0.540 : 0.785)}
 
 * Presets of pins, rails and hold node
-.ic v(xin)={vdd/2+vpp/2} v(xout)={vdd/2-vpp/2}
+* XIN swings about its own bias point in RUN, where the pad's leakage meets
+* the start-up block's bias to mid (an operating point of the two at each
+* corner). Its time constant is far longer than the run.
+.param xin_dc={vdd < 1.15 ? 0.456 : (vdd < 1.25 ? 0.569 : 0.662)}
+.ic v(xin)={xin_dc+vpp/2} v(xout)={vdd/2-vpp/2}
 .ic v(xcraxo.vddm)={0.75*vdd} v(xcraxo.vssm)={0.25*vdd} v(xcraxo.mid)={0.5*vdd}
 .ic v(xcraxo.vddl)={vdd*7/12} v(xcraxo.vssl)={vdd*5/12}
 .ic v(xcraxo.xdll.hold)={hold} v(xcraxo.xdll.pump)={hold}
@@ -20,15 +24,16 @@
 * operating point has the comparator, the delay line and the sequencer clock
 * at mid-rail, where Newton steps end in NaN. FE starts low as the sequencer
 * preset assumes, which the coupling capacitor allows at any XIN.
-.ic v(xcraxo.xfrontend.sch)={0.25*vdd} v(xcraxo.xfrontend.fe_n)={0.75*vdd}
+.ic v(xcraxo.xfrontend.xamp.sch)={0.25*vdd} v(xcraxo.xfrontend.xamp.fe_n)={0.75*vdd}
 .ic v(xcraxo.fe)={0.25*vdd} v(xcraxo.feclk)=0
 
 * Step control
 * The default charge tolerance of 10 fC is larger than a whole edge on the
 * femtofarad nodes of the starved stages, so the step grew into regenerative
-* edges and the solve failed. A 1e-18 C tolerance with trtol 0.3 keeps the
-* step on those edges.
-.option method=trap trtol=0.3 chgtol=1e-18 rshunt=1e15
+* edges and the solve failed. With 1e-15 C and trtol 1 every edge time agrees
+* within 1e-4 of a period with a run at 1e-16 C and one at trtol 3, and the
+* kit flip-flops count right, which they do not at the default.
+.option method=trap trtol=1 chgtol=1e-15 itl4=50 rshunt=1e15 klu
 .tran 61n {ncycles*period} 0 61n
 .save v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) i(vpre) i(vh) i(vd)
 .save v(xcraxo.vddl) v(xcraxo.vssl) v(xcraxo.vddm) v(xcraxo.vssm)
