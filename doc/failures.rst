@@ -264,3 +264,20 @@ switch, and bench/dll.sp sets gmin to 1 fS. Both pulse centres then lie
 within T/32 at every corner (bench/dll.sp, schematic), and the bench
 completes under Gear with trtol 1 and under the trapezoidal rule with trtol
 0.3 and chgtol 1e-18.
+
+Pulses late behind the medium-pair front end
+--------------------------------------------
+The first 100-cycle runs from the RUN preset at typical (sequencer under
+d_cosim) gave the energy balance the right sign at both presets (+608 % at
+80 mVpp, -69 % at 240 mVpp, bench/balance80.sp and bench/balance240.sp),
+but about 100 cycle errors each. At 240 mVpp, where the crystal sets the
+XOUT waveform, both pulses came 11 % of a period late, and CLK rose 0.88 of
+a period after the XIN maximum, where the XIN rising zero crossing lies at
+0.75. The front end on the medium pair thus delays FE by about 4 us, and
+the delay line times both pulses from that edge. Its stages are starved from
+PBIAS, whose copies carry about 0.16 nA at typical since the delay line's
+locked hold moved from 0.507 V to 0.540 V. At 80 mVpp the pulses shape XOUT
+so much that its maximum moves to 0.77 of a period after the XIN maximum.
+Each run took about 39 CPU minutes. The front end's delay on the medium pair
+has to come down to a small part of T/32 at every corner, or the pulse taps
+have to take it into account.
