@@ -24,7 +24,7 @@
 * operating point has the comparator, the delay line and the sequencer clock
 * at mid-rail, where Newton steps end in NaN. FE starts low as the sequencer
 * preset assumes, which the coupling capacitor allows at any XIN.
-.ic v(xcraxo.xfrontend.xamp.sch)={0.25*vdd} v(xcraxo.xfrontend.xamp.fe_n)={0.75*vdd}
+.ic v(xcraxo.xfrontend.sch)={0.25*vdd} v(xcraxo.xfrontend.fe_n)={0.75*vdd}
 .ic v(xcraxo.fe)={0.25*vdd} v(xcraxo.feclk)=0
 
 * Step control

@@ -17,7 +17,7 @@ switched-capacitor ladder makes the medium and low supplies from VDDH.
 ```
 
 ```
-make && make run   # build the sequencer views, run the steady whole-macro bench at typical (about 100 CPU minutes, not yet in CI)
+make && make run   # build the sequencer views, run the steady whole-macro bench at typical (about 40 CPU minutes, not yet in CI)
 make test          # unit tests of the measurement code
 ```
 
@@ -33,23 +33,23 @@ the tests and the sign-off.
 |---|---|---|
 | core | circuit/core.spice | level converters and switch pair, first cut |
 | ladder | circuit/ladder.spice | first cut, settles within 10 mV in 40 cycles at every corner |
-| startup | circuit/startup.spice | first cut, meets its negative resistance at every corner |
+| startup | circuit/startup.spice | first cut, meets its negative resistance at every corner, biases XIN to mid through about 0.4 Gohm in RUN |
 | xtalpad | circuit/xtalpad.spice | kit analog pad with 1 pF, and a merged form for long runs |
 | frontend | circuit/frontend.spice | first cut, qualifies on VDDH at every corner, stops on the medium pair |
-| outbuf | circuit/outbuf.spice | first cut, run in power-down and in short whole-macro runs |
+| outbuf | circuit/outbuf.spice | first cut, run in power-down and in 100-cycle whole-macro runs |
 | gaptimer | circuit/gaptimer.spice | ratioed to the period, meets its window at every corner |
-| dll, pulsegen | circuit/dll.spice, circuit/pulsegen.spice | lock at every corner, pulses early at fast |
+| dll, pulsegen | circuit/dll.spice, circuit/pulsegen.spice | lock at every corner, both pulses within T/32 of the XOUT extremes |
 | sequencer | rtl/sequencer.sv | synthesised to kit cells, through the OpenROAD flow, reset-tested in Icarus, and a d_cosim form |
-| craxo | circuit/craxo.spice | assembled, runs 10 cycles from the RUN preset |
+| craxo | circuit/craxo.spice | assembled, runs 100 cycles from the RUN preset with pulses late behind the front end |
+| model | model/, tools/model_bench.py | real-number model in Icarus, its parameters from block runs at each corner |
 
-The whole macro runs from its RUN preset (bench/macro.inc), holds RUN, and
-keeps the crystal between 150 and 178 mVpp over 10 cycles at typical, but it
-misses FE edges after the preset and costs about one CPU minute a cycle, so
-the 100-cycle benches (steady, balance80, balance240) are not in CI yet. The
-transients need a charge tolerance of 1e-18 C with trtol 0.3, because the
-default step control lets the step grow into regenerative edges of the
-starved stages (doc/failures.rst). Every row that this blocks is listed in
-signoff/pending.
+The whole macro runs 100 cycles from its RUN preset (bench/macro.inc) with the
+sequencer's RTL under d_cosim. FE, CLK and both switch pulses run every cycle,
+but the pulses come about 11 % of a period late, because the front end on the
+medium pair delays FE by about 4 us (doc/failures.rst). Each such run costs
+about 40 CPU minutes, so steady, balance80, balance240 and the handoff bench
+are not in CI yet; `make run` and `make balance` run them at one corner.
+Every row that this blocks is listed in signoff/pending.
 
 ## Results
 
