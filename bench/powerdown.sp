@@ -21,8 +21,10 @@ cloadout xout 0 10p
 
 * The 1 Tohm shunts let the operating point converge with the floating nodes
 * of the idle ladder and gap timer. At most 1.2 pA each, about 0.4 nA in
-* all, which only makes the figure pessimistic.
-.option method=gear rshunt=1e12
+* all, which only makes the figure pessimistic. With the sparse solver the
+* operating point failed at fast once the delay line had its own bias branch,
+* and KLU finds it.
+.option method=gear rshunt=1e12 klu
 .tran 10n 200u 0 100n
 .control
 run

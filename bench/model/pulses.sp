@@ -29,13 +29,13 @@ xcore pp pn vddh xout vddh vddm vssm vddl vssl 0 core
 cxout xout 0 12.8p
 
 * Step control
-* Gear with a 40 ns step limit keeps the fast edges of the level converters
-* and the delay line inside the step control. A 50 ns limit, as in the
-* delay-line bench, stopped with a timestep too small on a tap at the fast
-* corner. Trap with chgtol=1e-18 takes more than twice as long here, and no
-* crystal is simulated, so Gear's damping does not matter.
-.option method=gear trtol=1 rshunt=1e15
-.tran 20n {t0+(cycles+1.6)*period} 0 40n
+* Gear with trtol 1, a 50 ns step limit and gmin of 1 fS, as in the
+* delay-line bench. The default gmin of 1 pS puts about 2 pA on the hold node,
+* and with it the present line stopped with a timestep too small on the hold
+* node at the fast corner. Trap with chgtol=1e-18 takes more than twice as
+* long here, and no crystal is simulated, so Gear's damping does not matter.
+.option method=gear trtol=1 rshunt=1e15 gmin=1e-15
+.tran 20n {t0+(cycles+1.6)*period} 0 50n
 .control
 set numdgt=12
 save v(fe) v(xdll.tap32) v(pp) v(pn) v(xcore.pgate) v(xcore.ngate)

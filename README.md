@@ -55,7 +55,7 @@ Every row that this blocks is listed in signoff/pending.
 
 Every figure below comes from the schematic, run by `signoff run
 signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
-0 C, fast 1.3 V 70 C). CI took 6 minutes on 8 cores (25 CPU minutes).
+0 C, fast 1.3 V 70 C), except where a row says otherwise. CI took 14 minutes on 8 cores (41 CPU minutes).
 
 | Figure | Typical | Slow | Fast | Bench | CPU per corner |
 |---|---|---|---|---|---|
@@ -68,23 +68,45 @@ signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
 | front end on VDDH, cycles to settled duty from a cold start | 2 | 2 | 1 | bench/frontend.sp | 150 s |
 | front end on VDDH, duty at 160 mVpp (%) | 49.7 | 42.4 | 53.6 | bench/frontend.sp | same run |
 | front end on VDDH, least qualifying swing of the sweep (mVpp) | 99.8 | 114.7 | 114.7 | bench/frontend.sp | same run |
-| delay-line lock from precharge (cycles) | 5 | 4 | 16 | bench/dll.sp | 5 min |
-| delay-line droop over 30 held cycles (cells) | -0.36 | -0.20 | -0.001 | bench/dll.sp | same run |
-| N and P pulse centres against the XOUT extremes (% of period) | -1.67, -2.17 | -0.99, -1.35 | -3.56, -3.45 | bench/dll.sp | same run |
-| delay line and pulse generator power (nW) | 2.26 | 1.53 | 27.7 | bench/dll.sp | same run |
-| analog current in power-down (nA) | 1.35 | not run | 6.75 | bench/powerdown.sp | about 1 min |
+| delay-line lock from precharge (cycles) | 4 | 1 | 12 | bench/dll.sp | 5.5 min |
+| delay-line droop over 30 held cycles (cells) | -0.008 | -0.001 | -0.14 | bench/dll.sp | same run |
+| N and P pulse centres against the XOUT extremes (% of period) | -0.56, -1.72 | +1.10, +1.85 | -0.88, -1.71 | bench/dll.sp | same run |
+| delay line and pulse generator power (nW), design runs of the same bench | 2.88 | 3.30 | 35.4 | bench/dll.sp | same run |
+| analog current in power-down (nA) | 1.35 (design run) | not run | 6.41 (design run) | bench/powerdown.sp | about 1 min |
+| settled swing at the crystal pins (mVpp), model | 162.9 | 140.6 | 175.8 | tools/model_bench.py | 3 min |
+| power-down to CLK_VALID from 1 mVpp (s), model | 0.366 | 0.499 | 0.364 | tools/model_bench.py | same run |
+| model against transistors, energy injected per cycle at 160 mVpp (%) | 2.5 | 7.9 | 0.09 | tools/model_bench.py | same run |
+| failed checks of the sequencer bench around the model, Icarus | 0 of 24254 | | | bench/logic/sequencer_tb.sv | 1 s |
 | sequencer outputs unknown after reset from unknown state, Icarus | 0 of 248 checks | | | bench/logic/reset_tb.sv | 1 s |
 | sequencer through the stock OpenROAD flow: route and antenna violations, worst setup and hold slack over slow and fast with 5 % derate | 0, 15255 ns, 0.10 ns | | | flow/sequencer, tools/flow_bench.py | 70 s |
 
-The pulse centres at fast lie outside T/32 and stand in signoff/pending. The
-power-down row is held at the fast corner only, and CI runs it there; the
-typical figure comes from a design run of the same bench. signoff notes that
-the operating points of the power-down and delay-line benches converged only
-through ngspice's transient fallback. The qualification sweep steps 70, 80,
-85, 90, 100, 115 and 130 mVpp, so the slow and fast thresholds are known only
-to lie between 100 and 115 mVpp. A 10-cycle whole-macro run from the RUN
-preset took 617 CPU seconds at typical (bench/macro.inc with 10 cycles,
-schematic). An earlier design run of the core with its crystal and
-bench-timed pulses (bench/drive.sp, typical, 100 cycles, 211 s CPU) gave
-+51 % energy surplus at 160 mVpp and 1.54 nA from VDDH. Those pulses came
-from bench sources, so this is no figure of the specification.
+The power-down row is held at the fast corner only. Its figures, and the
+model's at fast, come from design runs of the committed benches after a
+solver change (KLU in the power-down bench, a 1 fS gmin in the model's delay-line
+deck), which the CI run on a clean clone of 1a8b875 had stopped on. signoff
+notes that the operating points of the power-down and delay-line benches
+converged only through ngspice's transient fallback. The qualification sweep
+steps 70, 80, 85, 90, 100, 115 and 130 mVpp, so the slow and fast thresholds
+are known only to lie between 100 and 115 mVpp.
+
+The model takes qualification at 115 mVpp, the medium-pair floor of 60 mVpp,
+a 0.5 us front-end delay and a gap trip of one period as given, not from a
+run. Its transistor side for the energy row is the core with the crystal,
+pads and load capacitors, driven for 8 cycles by bench pulses of the width and
+position that its own delay-line run measured.
+
+Whole-macro design runs at typical (100 cycles from the RUN preset, sequencer
+under d_cosim, schematic, `make run` and `make balance`), not in CI:
+
+| Figure | Value | Bench | CPU |
+|---|---|---|---|
+| cycle errors of 100 | 100 | bench/steady.sp | 2395 s |
+| macro power from VDDH (nW) | 15.7 | bench/steady.sp | same run |
+| swing, CLK duty low and high | 126 mVpp, 42.5 %, 56.8 % | bench/steady.sp | same run |
+| energy surplus from 80 mVpp (%) | +607.5 | bench/balance80.sp | 2314 s |
+| energy surplus from 240 mVpp (%) | -69.2 | bench/balance240.sp | 2375 s |
+
+Every cycle counts as an error because both pulses come about 11 % of a
+period late (doc/failures.rst). The sequencer's own power is not measured
+(its stretch row stays unmeasured), since under d_cosim VDDD feeds only the
+kit buffers around the RTL.
