@@ -30,8 +30,8 @@
 * Step control
 * The default charge tolerance of 10 fC is larger than a whole edge on the
 * femtofarad nodes of the starved stages, so the step grew into regenerative
-* edges and the solve failed. With 1e-15 C and trtol 1 every edge time agrees
-* within 1e-4 of a period with a run at 1e-16 C and one at trtol 3, and the
+* edges and the solve failed. With 1e-15 C and trtol 1 every edge time of a
+* 5-cycle run agreed within 1e-4 of a period with a run at trtol 3, and the
 * kit flip-flops count right, which they do not at the default.
 .option method=trap trtol=1 chgtol=1e-15 itl4=50 rshunt=1e15 klu
 .tran 61n {ncycles*period} 0 61n

@@ -3,15 +3,16 @@
 
 * Input buffers
 * Every pin passes through a kit buffer on VDDD, so the analog side sees real
-* edges and real loads. The RTL with its preset wrapper is compiled by make sequencer-cosim.
+* edges and real loads. make sequencer-cosim compiles the RTL with its preset
+* wrapper.
 xbuf_clk clk_b CLK VDDD VSS sg13g2_buf_1
 xbuf_en en_b EN VDDD VSS sg13g2_buf_1
 xbuf_pd pd_b PD VDDD VSS sg13g2_buf_1
 xbuf_gap gap_b GAP VDDD VSS sg13g2_buf_1
 
 * RUN preset
-* With seq_preset = 1 the registers hold RUN, late in its frame, for the first 2 ns, so a
-* bench can start in steady operation.
+* With seq_preset = 1 the wrapper loads RUN, late in its frame, at the start
+* of the run, so a bench can start in steady operation.
 vpreset preset_a VSS pwl(0 {seq_preset*vdd} 2n {seq_preset*vdd} 2.1n 0)
 
 * Bridges into the logic

@@ -55,7 +55,7 @@ Every row that this blocks is listed in signoff/pending.
 
 Every figure below comes from the schematic, run by `signoff run
 signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
-0 C, fast 1.3 V 70 C), except where a row says otherwise. CI took 14 minutes on 8 cores (41 CPU minutes).
+0 C, fast 1.3 V 70 C), except where a row says otherwise. CI took 15 minutes on 8 cores (46 CPU minutes), on a clean clone of 6bc607e.
 
 | Figure | Typical | Slow | Fast | Bench | CPU per corner |
 |---|---|---|---|---|---|
@@ -71,19 +71,17 @@ signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
 | delay-line lock from precharge (cycles) | 4 | 1 | 12 | bench/dll.sp | 5.5 min |
 | delay-line droop over 30 held cycles (cells) | -0.008 | -0.001 | -0.14 | bench/dll.sp | same run |
 | N and P pulse centres against the XOUT extremes (% of period) | -0.56, -1.72 | +1.10, +1.85 | -0.88, -1.71 | bench/dll.sp | same run |
-| delay line and pulse generator power (nW), design runs of the same bench | 2.88 | 3.30 | 35.4 | bench/dll.sp | same run |
-| analog current in power-down (nA) | 1.35 (design run) | not run | 6.41 (design run) | bench/powerdown.sp | about 1 min |
+| delay line and pulse generator power (nW) | 2.88 | 3.30 | 35.4 | bench/dll.sp | same run |
+| analog current in power-down (nA) | 1.35 (design run) | not run | 6.41 | bench/powerdown.sp | about 1 min |
 | settled swing at the crystal pins (mVpp), model | 162.9 | 140.6 | 175.8 | tools/model_bench.py | 3 min |
 | power-down to CLK_VALID from 1 mVpp (s), model | 0.366 | 0.499 | 0.364 | tools/model_bench.py | same run |
-| model against transistors, energy injected per cycle at 160 mVpp (%) | 2.5 | 7.9 | 0.09 | tools/model_bench.py | same run |
+| model against transistors, energy injected per cycle at 160 mVpp (%) | 2.48 | 7.90 | 0.09 | tools/model_bench.py | same run |
 | failed checks of the sequencer bench around the model, Icarus | 0 of 24254 | | | bench/logic/sequencer_tb.sv | 1 s |
 | sequencer outputs unknown after reset from unknown state, Icarus | 0 of 248 checks | | | bench/logic/reset_tb.sv | 1 s |
 | sequencer through the stock OpenROAD flow: route and antenna violations, worst setup and hold slack over slow and fast with 5 % derate | 0, 15255 ns, 0.10 ns | | | flow/sequencer, tools/flow_bench.py | 70 s |
 
-The power-down row is held at the fast corner only. Its figures, and the
-model's at fast, come from design runs of the committed benches after a
-solver change (KLU in the power-down bench, a 1 fS gmin in the model's delay-line
-deck), which the CI run on a clean clone of 1a8b875 had stopped on. signoff
+The power-down row is held at the fast corner only, and CI runs it there;
+the typical figure comes from an earlier design run of the same bench. signoff
 notes that the operating points of the power-down and delay-line benches
 converged only through ngspice's transient fallback. The qualification sweep
 steps 70, 80, 85, 90, 100, 115 and 130 mVpp, so the slow and fast thresholds
