@@ -20,12 +20,17 @@ craxo handoff from reset release
 .ic v(xcraxo.xdll.hold)=0
 
 * Step control
-* Gear, because every trapezoidal setting tried stopped with 'timestep too
-* small' at a VDDH-level FE edge in START (doc/failures.rst). Gear adds about
-* 7 % of the crystal's own loss at this step, some 2 kohm against the start-up
-* inverter's 300 kohm. The 1 Tohm shunts let the power-down operating point
-* converge with the floating nodes of the idle ladder and gap timer.
-.option method=gear chgtol=1e-16 itl4=50 rshunt=1e12 klu
+* Gear with trtol below 1, so the step is already short when the front end's
+* comparator starts to regenerate from its slowly moving input. A longer step
+* lands past the fold of the comparator's hysteresis loop, Newton cycles there,
+* and ngspice retries from the failed iterate, which ends the run with
+* 'timestep too small' once an iterate has overflowed (doc/failures.rst). The
+* sequencer's A devices force trtol to 1 unless it is set below 1, and at 1
+* the slow corner already fails and recovers at some FE edges. No rshunt is
+* set, because the internal nodes of the motional arm sit hundreds of volts
+* from ground, and 1 Tohm there damps the crystal nearly 300 times more than Rm.
+* Gear itself adds about 7 % of the crystal's own loss at this step.
+.option method=gear trtol=0.5 chgtol=1e-16 klu
 .tran 61n {ncycles*period} 0 61n
 .save v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.fe) v(xcraxo.medium) v(xcraxo.drive_en) v(xcraxo.vddm) v(xcraxo.vssm)
 .save v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) v(xcraxo.startup_en)
@@ -33,6 +38,7 @@ craxo handoff from reset release
 set num_threads=1
 set numdgt=12
 run
+rusage all
 wrdata handoff.txt v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.fe) v(xcraxo.medium) v(xcraxo.drive_en) v(xcraxo.vddm) v(xcraxo.vssm) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) v(xcraxo.startup_en)
 .endc
 .end

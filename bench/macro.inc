@@ -30,9 +30,11 @@
 * Step control
 * The default charge tolerance of 10 fC is larger than a whole edge on the
 * femtofarad nodes of the starved stages, so the step grew into regenerative
-* edges and the solve failed. With 1e-15 C and trtol 1 every edge time of a
-* 5-cycle run agreed within 1e-4 of a period with a run at trtol 3, and the
-* kit flip-flops count right, which they do not at the default.
+* edges and the solve failed. The kit flip-flops count right at 1e-15 C, which
+* they do not at the default. ngspice holds trtol at 1 while d_cosim devices
+* are present, and itl4 does not shorten a failed solve. The 1e15 ohm shunts
+* also reach the crystal's internal nodes, which sit hundreds of volts from
+* ground, and add about 27 % to its own loss (doc/failures.rst).
 .option method=trap trtol=1 chgtol=1e-15 itl4=50 rshunt=1e15 klu
 .tran 61n {ncycles*period} 0 61n
 .save v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) i(vpre) i(vh) i(vd)

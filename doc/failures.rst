@@ -281,3 +281,22 @@ so much that its maximum moves to 0.77 of a period after the XIN maximum.
 Each run took about 39 CPU minutes. The front end's delay on the medium pair
 has to come down to a small part of T/32 at every corner, or the pulse taps
 have to take it into account.
+
+Why START runs stop, and what the shunts cost
+---------------------------------------------
+A Verilog-A probe on 423 nodes traced a failing typical START run. The step
+was 57 ns when the front end's comparator began to regenerate from its
+slowly moving input, past the fold of its hysteresis loop. Newton cycled in
+that loop for 9 iterations, then diverged through FE's fanout until the
+values overflowed, and every retry started from that iterate. The XIN pad
+diode named in the error is only the first device to report. ngspice holds
+trtol at 1 while d_cosim devices are present, so the trapezoidal settings
+above that asked for 0.3 ran at 1, and itl4 does not shorten a failed solve.
+The 1e12 ohm shunts of bench/handoff.sp also reached the crystal's internal
+nodes, which sit hundreds of volts from ground: they raised the crystal's
+decay per cycle from 0.0048 % to 1.32 %, so the earlier Gear runs lost their
+swing. At 1e15 ohm, as in bench/macro.inc, they add about 27 % to the
+crystal's own loss, which the first balance and steady runs carry.
+bench/handoff.sp now runs Gear with trtol 0.5 and no shunts, and a 50-cycle
+run from reset release completed at typical (2598 CPU s), with START cycles
+at 61 to 69 CPU s each.

@@ -76,3 +76,10 @@ def test_timing_from_the_deck():
     assert release == pytest.approx(1e-6) and period == pytest.approx(30.5135e-6)
     with pytest.raises(handoff_bench.BenchError):
         handoff_bench.timing(".param period=30.5135u\n")
+
+
+def test_run_cost_from_the_log():
+    log = "Transient timepoints = 2766\nAccepted timepoints = 2162\nTotal analysis time (seconds) = 24.8939\n"
+    assert handoff_bench.cost(log) == (pytest.approx(24.8939), 2162)
+    with pytest.raises(handoff_bench.BenchError):
+        handoff_bench.cost("Accepted timepoints = 2162\n")

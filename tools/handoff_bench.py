@@ -53,8 +53,19 @@ def deck(body, vpp, ncycles, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
 
 
+def cost(log):
+    """CPU seconds and accepted time points of a run, from the statistics that rusage prints."""
+    found = []
+    for label in ("Total analysis time (seconds)", "Accepted timepoints"):
+        match = re.search(re.escape(label) + r" *= *([0-9.eE+-]+)", log)
+        if not match:
+            raise BenchError(f"the run log has no '{label}'")
+        found.append(float(match.group(1)))
+    return found[0], int(found[1])
+
+
 def simulate(text, folder):
-    """Run one deck in its own folder and return the path of its waveforms."""
+    """Run one deck in its own folder and return the path of its waveforms with its cost."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -63,7 +74,7 @@ def simulate(text, folder):
     stops = [line for line in log.splitlines() if re.search(r"too small|aborted|^Error", line)]
     if result.returncode != 0 or stops:
         raise BenchError(f"ngspice failed in {folder}: {stops[0] if stops else result.returncode}")
-    return folder / "handoff.txt"
+    return folder / "handoff.txt", cost(log)
 
 
 def qualifies(time, fe, supply, edges, release, period):
@@ -111,19 +122,21 @@ def main():
 
     def passes(vpp):
         folder = work / f"short{len(runs):02d}"
-        path = simulate(deck(body, vpp, SHORT_CYCLES, header, netlist), folder)
+        path, (seconds, points) = simulate(deck(body, vpp, SHORT_CYCLES, header, netlist), folder)
         time, wave = handoff.read(path)
         edges = cycles.crystal_cycles(time, wave["xin"], wave["xout"])
         result = qualifies(time, wave["fe"], supply, edges, release, period)
-        runs.append((vpp, result))
-        print(f"handoff: {1e3 * vpp:.3f} mVpp {'qualifies' if result else 'does not qualify'}", file=sys.stderr)
+        runs.append((vpp, result, seconds))
+        verdict = "qualifies" if result else "does not qualify"
+        print(f"handoff: {1e3 * vpp:.3f} mVpp {verdict} ({points} points, {seconds:.0f} s)", file=sys.stderr)
         return result
 
     try:
         qualify = bisect(passes, *BRACKET, RESOLUTION)
         preset = BELOW * qualify
         print(f"handoff: running {RUN_CYCLES} cycles from {1e3 * preset:.3f} mVpp", file=sys.stderr)
-        path = simulate(deck(body, preset, RUN_CYCLES, header, netlist), work / "handoff")
+        path, (seconds, points) = simulate(deck(body, preset, RUN_CYCLES, header, netlist), work / "handoff")
+        print(f"handoff: {RUN_CYCLES} cycles took {points} points, {seconds:.0f} s", file=sys.stderr)
         time, wave = handoff.read(path)
         figures = handoff.figures(time, wave, supply, release)
     except (BenchError, MeasurementError, OSError) as error:
@@ -131,6 +144,8 @@ def main():
     print(f"qualify_mvpp = {1e3 * qualify:.5g}")
     print(f"preset_mvpp = {1e3 * preset:.5g}")
     print(f"short_runs = {len(runs)}")
+    print(f"short_cpu_s = {sum(run[2] for run in runs):.4g}")
+    print(f"run_cpu_s = {seconds:.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 
