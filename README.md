@@ -105,6 +105,7 @@ under d_cosim, schematic, `make run` and `make balance`), not in CI:
 | energy surplus from 240 mVpp (%) | -69.2 | bench/balance240.sp | 2375 s |
 
 Every cycle counts as an error because both pulses come about 11 % of a
-period late (doc/failures.rst). The sequencer's own power is not measured
+period late (doc/failures.rst). These runs carried 1e15 ohm node shunts,
+which add about 27 % to the crystal's own loss. The sequencer's own power is not measured
 (its stretch row stays unmeasured), since under d_cosim VDDD feeds only the
 kit buffers around the RTL.
