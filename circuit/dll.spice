@@ -29,25 +29,16 @@ xchold hold VDDM cap_cmim w=44.7u l=44.7u $ 3 pF, loop gain below one and droop 
 xpre hold DLL_PRE VSSM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate at VSS when off, 0.3 V below its source
 cwhold hold VSS 2f $ wire load
 
-* Front-end bias
-* NBIAS and PBIAS are the gates of 1 um diodes carrying the current of
-* xvtoi, which the locked hold voltage sets. They bias the front end only.
-xvtoi nbias hold VDDM VDDM sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ thick oxide, no gate leakage from the hold node
-xnbias nbias nbias VSSM VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpmirror pbias nbias VSSM VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copies the reference for PBIAS
-xpbias pbias pbias VDDM VDDM sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-cwnbias nbias VSS 2f $ wire load
-cwpbias pbias VSS 2f $ wire load
-
 * Line bias
-* The cells and the pump mirror a branch of their own, so that the front
-* end keeps its 1 um devices.
-xvtoi_line nstarve hold VDDM VDDM sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3x xvtoi, locks the slow corner 40 mV above VSSM
-xnstarve nstarve nstarve VSSM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpmirror_line pstarve nstarve VSSM VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2x, the headers carry twice the footer current
-xpstarve pstarve pstarve VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-cwnstarve nstarve VSS 2f $ wire load
-cwpstarve pstarve VSS 2f $ wire load
+* The cells, the pump and the front end all mirror this branch. NBIAS and
+* PBIAS are the gates of its two diodes, so a copy of a cell's footer or
+* header carries exactly the cell's own current at every corner.
+xvtoi_line NBIAS hold VDDM VDDM sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ locks the slow corner 40 mV above VSSM
+xnstarve NBIAS NBIAS VSSM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpmirror_line PBIAS NBIAS VSSM VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2x, the headers carry twice the footer current
+xpstarve PBIAS PBIAS VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwnstarve NBIAS VSS 2f $ wire load
+cwpstarve PBIAS VSS 2f $ wire load
 
 * Input buffer
 * FE arrives at VDDH level until the front end moves. Driven straight into a
@@ -66,41 +57,41 @@ cwfe_buf_n fe_buf_n VSS 1f $ wire load
 * Cell 0 takes the sharp buffered edge and hands cell 1 a tap-shaped one.
 * Driven by the buffer itself, cell 1 was up to a cell faster than the rest
 * at the fast corner, and the early taps came that much early.
-x0 fe_buf_n tap0 pstarve nstarve VDDM VSSM VSS dllcell
+x0 fe_buf_n tap0 PBIAS NBIAS VDDM VSSM VSS dllcell
 
 * Delay line
-x1 tap0 tap1 pstarve nstarve VDDM VSSM VSS dllcell
-x2 tap1 tap2 pstarve nstarve VDDM VSSM VSS dllcell
-x3 tap2 tap3 pstarve nstarve VDDM VSSM VSS dllcell
-x4 tap3 tap4 pstarve nstarve VDDM VSSM VSS dllcell
-x5 tap4 tap5 pstarve nstarve VDDM VSSM VSS dllcell
-x6 tap5 TAP6 pstarve nstarve VDDM VSSM VSS dllcell
-x7 TAP6 tap7 pstarve nstarve VDDM VSSM VSS dllcell
-x8 tap7 TAP8 pstarve nstarve VDDM VSSM VSS dllcell
-x9 TAP8 tap9 pstarve nstarve VDDM VSSM VSS dllcell
-x10 tap9 tap10 pstarve nstarve VDDM VSSM VSS dllcell
-x11 tap10 tap11 pstarve nstarve VDDM VSSM VSS dllcell
-x12 tap11 tap12 pstarve nstarve VDDM VSSM VSS dllcell
-x13 tap12 tap13 pstarve nstarve VDDM VSSM VSS dllcell
-x14 tap13 tap14 pstarve nstarve VDDM VSSM VSS dllcell
-x15 tap14 tap15 pstarve nstarve VDDM VSSM VSS dllcell
-x16 tap15 tap16 pstarve nstarve VDDM VSSM VSS dllcell
-x17 tap16 tap17 pstarve nstarve VDDM VSSM VSS dllcell
-x18 tap17 tap18 pstarve nstarve VDDM VSSM VSS dllcell
-x19 tap18 tap19 pstarve nstarve VDDM VSSM VSS dllcell
-x20 tap19 tap20 pstarve nstarve VDDM VSSM VSS dllcell
-x21 tap20 tap21 pstarve nstarve VDDM VSSM VSS dllcell
-x22 tap21 TAP22 pstarve nstarve VDDM VSSM VSS dllcell
-x23 TAP22 tap23 pstarve nstarve VDDM VSSM VSS dllcell
-x24 tap23 TAP24 pstarve nstarve VDDM VSSM VSS dllcell
-x25 TAP24 tap25 pstarve nstarve VDDM VSSM VSS dllcell
-x26 tap25 tap26 pstarve nstarve VDDM VSSM VSS dllcell
-x27 tap26 tap27 pstarve nstarve VDDM VSSM VSS dllcell
-x28 tap27 tap28 pstarve nstarve VDDM VSSM VSS dllcell
-x29 tap28 tap29 pstarve nstarve VDDM VSSM VSS dllcell
-x30 tap29 tap30 pstarve nstarve VDDM VSSM VSS dllcell
-x31 tap30 tap31 pstarve nstarve VDDM VSSM VSS dllcell
-x32 tap31 tap32 pstarve nstarve VDDM VSSM VSS dllcell
+x1 tap0 tap1 PBIAS NBIAS VDDM VSSM VSS dllcell
+x2 tap1 tap2 PBIAS NBIAS VDDM VSSM VSS dllcell
+x3 tap2 tap3 PBIAS NBIAS VDDM VSSM VSS dllcell
+x4 tap3 tap4 PBIAS NBIAS VDDM VSSM VSS dllcell
+x5 tap4 tap5 PBIAS NBIAS VDDM VSSM VSS dllcell
+x6 tap5 TAP6 PBIAS NBIAS VDDM VSSM VSS dllcell
+x7 TAP6 tap7 PBIAS NBIAS VDDM VSSM VSS dllcell
+x8 tap7 TAP8 PBIAS NBIAS VDDM VSSM VSS dllcell
+x9 TAP8 tap9 PBIAS NBIAS VDDM VSSM VSS dllcell
+x10 tap9 tap10 PBIAS NBIAS VDDM VSSM VSS dllcell
+x11 tap10 tap11 PBIAS NBIAS VDDM VSSM VSS dllcell
+x12 tap11 tap12 PBIAS NBIAS VDDM VSSM VSS dllcell
+x13 tap12 tap13 PBIAS NBIAS VDDM VSSM VSS dllcell
+x14 tap13 tap14 PBIAS NBIAS VDDM VSSM VSS dllcell
+x15 tap14 tap15 PBIAS NBIAS VDDM VSSM VSS dllcell
+x16 tap15 tap16 PBIAS NBIAS VDDM VSSM VSS dllcell
+x17 tap16 tap17 PBIAS NBIAS VDDM VSSM VSS dllcell
+x18 tap17 tap18 PBIAS NBIAS VDDM VSSM VSS dllcell
+x19 tap18 tap19 PBIAS NBIAS VDDM VSSM VSS dllcell
+x20 tap19 tap20 PBIAS NBIAS VDDM VSSM VSS dllcell
+x21 tap20 tap21 PBIAS NBIAS VDDM VSSM VSS dllcell
+x22 tap21 TAP22 PBIAS NBIAS VDDM VSSM VSS dllcell
+x23 TAP22 tap23 PBIAS NBIAS VDDM VSSM VSS dllcell
+x24 tap23 TAP24 PBIAS NBIAS VDDM VSSM VSS dllcell
+x25 TAP24 tap25 PBIAS NBIAS VDDM VSSM VSS dllcell
+x26 tap25 tap26 PBIAS NBIAS VDDM VSSM VSS dllcell
+x27 tap26 tap27 PBIAS NBIAS VDDM VSSM VSS dllcell
+x28 tap27 tap28 PBIAS NBIAS VDDM VSSM VSS dllcell
+x29 tap28 tap29 PBIAS NBIAS VDDM VSSM VSS dllcell
+x30 tap29 tap30 PBIAS NBIAS VDDM VSSM VSS dllcell
+x31 tap30 tap31 PBIAS NBIAS VDDM VSSM VSS dllcell
+x32 tap31 tap32 PBIAS NBIAS VDDM VSSM VSS dllcell
 
 * Edge detector
 * A late line gives FE high with tap 32 still low, an early line tap 32 high
@@ -153,11 +144,11 @@ cwearly_n early_n VSS 1f $ wire load
 * switch with no drive leaks 0.4 nA at the fast corner, a tenth of the pump
 * current there, which alone pushed the hold node up by about 3 mV a cycle.
 * The up switch is therefore thick oxide and the down switch a stack of two.
-xup_src up_s pstarve VDDM VDDM sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8x the line's bias diode
+xup_src up_s PBIAS VDDM VDDM sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8x the line's bias diode
 xup_sw pump early_n up_s VDDM sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide enough for the pump current after the precharge
 xdn_swa pump late dn_m VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdn_swb dn_m late dn_s VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdn_src dn_s nstarve VSSM VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ 6x the line's bias diode
+xdn_src dn_s NBIAS VSSM VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ 6x the line's bias diode
 cwup_s up_s VSS 0.5f $ wire load
 cwdn_m dn_m VSS 0.5f $ wire load
 cwdn_s dn_s VSS 0.5f $ wire load
