@@ -22,18 +22,18 @@ build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.ys build/sequencer/stdce
 build/sequencer/sequencer.spice: build/sequencer/sequencer.v tools/netlist_spice.py
 	python3 tools/netlist_spice.py $< -o $@
 
-# Preset the gate-level sequencer into RUN for the steady-state benches
+# Preset the gate-level sequencer into RUN for its power run
 build/sequencer/preset_run.ic: build/sequencer/sequencer.v tools/seq_preset.py
-	python3 tools/seq_preset.py --netlist $< --state RUN --count 30 --prefix xcraxo.xsequencer --vdd vdd > $@
+	python3 tools/seq_preset.py --netlist $< --state RUN --count 30 --prefix xsequencer --vdd vdd > $@
 
 # Run the steady whole-macro bench at one corner
 run: all
-	signoff sim signoff/run.toml steady --corner $(CORNER)
+	signoff sim $(CONFIG) steady --corner $(CORNER)
 
-# Run the two energy-balance benches at one corner, which CI does not run yet
+# Run the two energy-balance benches at one corner
 balance: all
-	signoff sim signoff/run.toml balance80 --corner $(CORNER)
-	signoff sim signoff/run.toml balance240 --corner $(CORNER)
+	signoff sim $(CONFIG) balance80 --corner $(CORNER)
+	signoff sim $(CONFIG) balance240 --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

@@ -30,18 +30,18 @@
 * Step control
 * The default charge tolerance of 10 fC is larger than a whole edge on the
 * femtofarad nodes of the starved stages, so the step grew into regenerative
-* edges and the solve failed. The kit flip-flops count right at 1e-15 C, which
-* they do not at the default. ngspice holds trtol at 1 while d_cosim devices
-* are present, and itl4 does not shorten a failed solve. The 1e15 ohm shunts
-* also reach the crystal's internal nodes, which sit hundreds of volts from
-* ground, and add about 27 % to its own loss (doc/failures.rst).
-.option method=trap trtol=1 chgtol=1e-15 itl4=50 rshunt=1e15 klu
-.tran 61n {ncycles*period} 0 61n
+* edges and the solve failed. ngspice holds trtol at 1 while d_cosim devices
+* are present. No node shunt is set, because 1e15 ohm at the crystal's
+* internal nodes, hundreds of volts from ground, adds about 27 % to its loss.
+.param step_divisor=500
+.option method=trap trtol=1 chgtol=1e-15 klu
+.tran {period/step_divisor} {ncycles*period} 0 {period/step_divisor}
 .save v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) i(vpre) i(vh) i(vd)
 .save v(xcraxo.vddl) v(xcraxo.vssl) v(xcraxo.vddm) v(xcraxo.vssm)
 .control
 set num_threads=1
 set numdgt=12
 run
+rusage traniter accept rejected
 wrdata macro.txt v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) i(vpre) i(vh) i(vd) v(xcraxo.vddl) v(xcraxo.vssl) v(xcraxo.vddm) v(xcraxo.vssm)
 .endc

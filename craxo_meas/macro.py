@@ -1,9 +1,5 @@
 """Figures of the whole-macro benches"""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from . import cycles, motional
@@ -31,6 +27,14 @@ def power_window(edges):
     return edges[-2 * FRAME - 1], edges[-1]
 
 
+def farthest(offsets):
+    """The offset farthest from zero, with its sign, or NaN where no cycle has one."""
+    found = offsets[np.isfinite(offsets)]
+    if not len(found):
+        return float("nan")
+    return float(found[np.argmax(np.abs(found))])
+
+
 def figures(time, wave, supply):
     """Every figure of a steady run, from its waveforms."""
     edges = cycles.crystal_cycles(time, wave["xin"], wave["xout"])
@@ -55,38 +59,14 @@ def figures(time, wave, supply):
     return {
         "cycle_errors": errors,
         "macro_nw": -1e9 * supply * cycles.frame_mean(time, wave["vddh_current"], start, stop),
-        "sequencer_nw": -1e9 * supply * cycles.frame_mean(time, wave["vddd_current"], start, stop),
+        "cosim_buffers_nw": -1e9 * supply * cycles.frame_mean(time, wave["vddd_current"], start, stop),
         "surplus_pct": motional.surplus_pct(time, wave["motional"], RM, LM),
         "swing_mvpp": motional.swing_mvpp(time[time >= start], wave["xout"][time >= start]),
-        "pp_offset_pct": 100 * float(np.nanmax(np.abs(p_offsets))),
-        "pn_offset_pct": 100 * float(np.nanmax(np.abs(n_offsets))),
+        "pp_offset_pct": 100 * farthest(p_offsets),
+        "pn_offset_pct": 100 * farthest(n_offsets),
         "duty_low_pct": float(duties.min()) if len(duties) else float("nan"),
         "duty_high_pct": float(duties.max()) if len(duties) else float("nan"),
         "low_span_mv": 1e3 * cycles.frame_mean(time, wave["vddl"] - wave["vssl"], start, stop),
         "medium_span_mv": 1e3 * cycles.frame_mean(time, wave["vddm"] - wave["vssm"], start, stop),
     }
 
-
-def main(argv):
-    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--cosim"):
-        sys.exit("usage: python3 -m craxo_meas.macro WRDATA_FILE [--cosim] (with SIGNOFF_VDD set)")
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / argv[1]
-    print(f"macro: reading {path}", file=sys.stderr)
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-        time, wave = read(path)
-        results = figures(time, wave, supply)
-    except KeyError:
-        sys.exit("macro: SIGNOFF_VDD is not set")
-    except (MeasurementError, ValueError) as error:
-        sys.exit(f"macro: {error}")
-
-    # Under d_cosim VDDD feeds only the kit buffers around the RTL
-    if len(argv) == 3:
-        results["cosim_buffers_nw"] = results.pop("sequencer_nw")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv)

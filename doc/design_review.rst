@@ -138,3 +138,78 @@ run yet and stands in signoff/pending.
      - A separate front-end deck draws other mismatch than the macro deck.
      - The bisection runs short transients of the macro deck itself.
      - handoff bench (open)
+   * - R19
+     - critical
+     - From the RUN preset the macro gave FE on 5 cycles of 100, and before
+       the front end's last rework FE came 4 us late behind stages starved
+       at 0.16 nA. The delay-line bench drives FE from a source and could not
+       see it.
+     - The front end's stages copy the line's own header and footer, so its
+       delay is a near-constant number of cells that the taps absorb.
+     - steady bench (cycle_errors, pn_offset_pct, pp_offset_pct at every
+       corner), frontend bench (delay_cells at 80, 160 and 240 mVpp)
+   * - R20
+     - major
+     - The Pierce pair biased both pins about 58 mV under VDDH/2, so XOUT's
+       DC stepped at handoff and the front end's pseudo-resistor passed
+       XIN's later drift.
+     - Trip point within 5 mV of VDDH/2, and an input bias that follows
+       XIN's DC.
+     - startup bench (trip_error_mv), frontend bench (input_error_mv),
+       handoff bench (xout_dc_mv, open)
+   * - R21
+     - major
+     - With the hold node precharged to VSSM the line's V-to-I device drew
+       microamps from the medium pair in START.
+     - The V-to-I branch is capped just above the fast corner's lock current,
+       and the ladder benches load the rails with the blocks' own currents.
+     - dll bench (dll_start_na, dll_locked_na, lock_cycles), ladder bench,
+       model bench
+   * - R22
+     - major
+     - The model took the front end's delay, qualification swing and
+       medium-pair floor and the gap trip as numbers written in the script.
+     - The model bench takes them from the front-end and gap-timer decks at
+       the same corner.
+     - model bench
+   * - R23
+     - minor
+     - k of the P switch was 0.625 at fast and 0.307 at slow.
+     - The P switch is lengthened and k is printed at each corner.
+     - model bench (k_p, k_n)
+   * - R24, R26
+     - critical
+     - Whole-macro runs cost 25 to 32 CPU s a RUN cycle and 100 in START.
+     - A 100-cycle RUN run at most 12 CPU s a cycle, measured before the
+       step settings are fixed, and a front end with few MOS and steep edges.
+     - cpu_s and points_per_cycle of every whole-macro bench, CI time
+   * - R25
+     - minor
+     - Whole-macro figures came from an older tree and with 1e15 ohm node
+       shunts that add 27 % to the crystal's loss.
+     - Figures name their commit and run, and no deck with the crystal sets
+       rshunt.
+     - README, bench/macro.inc
+   * - R27
+     - major
+     - A 0.2 % preset takes up to 13.9 cycles to qualify at 150 kOhm.
+     - Preset 0.1 % below, bisection to 0.02 %.
+     - handoff bench (open)
+   * - R28
+     - major
+     - No precharge level keeps the line's current low at fast and still
+       locks the slow corner within 16 cycles.
+     - Precharge at VSSM with the V-to-I branch capped.
+     - dll bench (lock_cycles at every corner, dll_start_na)
+   * - R29
+     - major
+     - Re-settling the front end's bias once per burst leaves 6 to 13 mV of
+       XIN drift over the held cycles.
+     - A continuous input time constant of at most 1.9 cycles.
+     - frontend bench (input_error_mv over a ramp of 1.6 mV a cycle)
+   * - R30
+     - major
+     - A 10 mV trip-point error reaches 4.9 mV at XIN, 61 % duty in all.
+     - Trip point within 5 mV of VDDH/2, XOUT's DC held within 8 mV of mid at
+       the end of LOCK.
+     - startup bench (trip_error_mv), handoff bench (xout_dc_mv, open)

@@ -300,3 +300,16 @@ crystal's own loss, which the first balance and steady runs carry.
 bench/handoff.sp now runs Gear with trtol 0.5 and no shunts, and a 50-cycle
 run from reset release completed at typical (2598 CPU s), with START cycles
 at 61 to 69 CPU s each.
+
+Sequencer power run stops at a clock edge
+-----------------------------------------
+The first gate-level power run of the sequencer, preset in RUN and clocked
+through a kit inverter, stopped with a timestep too small at a clock edge
+within the first few cycles under Gear with a step of a fiftieth of a period,
+with and without KLU, and with a sine or a pulse squaring the clock. The
+named node changed from run to run (the clock, the clock buffer's inner node,
+GAP), so no one device caused it. With the macro decks' setting (trapezoidal
+rule, trtol 1, chgtol 1e-15, KLU) and a step of T/500 the 66-cycle run
+completes in 7 CPU minutes at typical. Gear with chgtol 1e-16 and gmin 1e-15
+also completes, and both give the same VDDD current within 0.3 %
+(20.10 and 20.15 nA), so bench/sequencer_power.sp keeps the macro setting.

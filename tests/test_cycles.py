@@ -108,7 +108,7 @@ def test_steady_figures_of_ideal_run():
     results = macro.figures(*ideal_run(), SUPPLY)
     assert results["cycle_errors"] == 0
     assert results["macro_nw"] == pytest.approx(12, rel=1e-3)
-    assert results["sequencer_nw"] == pytest.approx(6, rel=1e-3)
+    assert results["cosim_buffers_nw"] == pytest.approx(6, rel=1e-3)
     assert results["swing_mvpp"] == pytest.approx(160, abs=1)
     assert results["low_span_mv"] == pytest.approx(200, abs=0.1)
     assert results["pp_offset_pct"] < 0.5 and results["pn_offset_pct"] < 0.5
@@ -122,26 +122,32 @@ def test_misplaced_and_missing_pulses_counted():
     assert missing["cycle_errors"] == 1
 
 
+def test_farthest_offset_keeps_its_sign():
+    assert macro.farthest(np.array([0.01, -0.03, 0.02])) == -0.03
+    assert macro.farthest(np.array([-0.01, 0.03, -0.02])) == 0.03
+    assert macro.farthest(np.array([np.nan, 0.02, np.nan])) == 0.02
+    assert np.isnan(macro.farthest(np.array([np.nan, np.nan])))
+
+
+def test_early_pulses_print_negative():
+    early = macro.figures(*ideal_run(p_shift=-0.05), SUPPLY)
+    assert early["pp_offset_pct"] == pytest.approx(-5, abs=0.3)
+
+
 def test_run_too_short_fails():
     with pytest.raises(MeasurementError):
         macro.figures(*ideal_run(count=40), SUPPLY)
 
 
-def test_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    with pytest.raises(SystemExit) as stop:
-        macro.main(["macro", "absent.txt"])
-    assert stop.value.code != 0
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        macro.read(tmp_path / "absent.txt")
 
 
-def test_garbled_file_fails(tmp_path, monkeypatch):
+def test_garbled_file_fails(tmp_path):
     (tmp_path / "macro.txt").write_text("0 1 2 3\nnot a number\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    with pytest.raises(SystemExit) as stop:
-        macro.main(["macro", "macro.txt"])
-    assert stop.value.code != 0
+    with pytest.raises(MeasurementError):
+        macro.read(tmp_path / "macro.txt")
 
 
 def write_run(path, time, wave):
@@ -151,14 +157,7 @@ def write_run(path, time, wave):
     np.savetxt(path, np.column_stack(columns))
 
 
-def test_cosim_run_names_the_buffer_power(tmp_path, monkeypatch, capsys):
+def test_written_run_reads_back(tmp_path):
     write_run(tmp_path / "macro.txt", *ideal_run())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
-    macro.main(["macro", "macro.txt", "--cosim"])
-    printed = capsys.readouterr().out
-    assert "cosim_buffers_nw = 6" in printed and "sequencer_nw" not in printed
-    macro.main(["macro", "macro.txt"])
-    assert "sequencer_nw = 6" in capsys.readouterr().out
-    with pytest.raises(SystemExit):
-        macro.main(["macro", "macro.txt", "--gates"])
+    time, wave = macro.read(tmp_path / "macro.txt")
+    assert macro.figures(time, wave, SUPPLY)["macro_nw"] == pytest.approx(12, rel=1e-3)
