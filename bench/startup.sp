@@ -28,7 +28,8 @@ itest xout xin dc 0 ac 1
 op
 let xin_v = v(xin)
 let xout_v = v(xout)
-print xin_v xout_v
+let trip_error_mv = 1e3*(v(xin) - v(vddh)/2)
+print xin_v xout_v trip_error_mv
 ac lin 1 32768 32768
 let impedance = v(xin) - v(xout)
 let rneg_kohm = -real(impedance)/1e3
