@@ -38,7 +38,18 @@ cwen drive_en 0 5f
 cwfe fe 0 5f
 
 * Blocks, with the core as the pulse load
-xdll fe dll_run dll_pre tap6 tap8 tap22 tap24 nbias pbias vddm vssm 0 dll
+* The line has medium sources of its own, so its current can be told from
+* the pulse generator's.
+vlinedd vddm_line 0 {0.75*vdd}
+vliness vssm_line 0 {0.25*vdd}
+xdll fe dll_run dll_pre tap6 tap8 tap22 tap24 nbias pbias vddm_line vssm_line 0 dll
+
+* Limiter node preset
+* The slow corner's operating point failed through every stepping method
+* once the line's bias branch had its limiter. Starting the limiter's drain
+* at VDDM, as at power-up, lets it converge in gmin stepping. KLU converged
+* too but stopped the fast transient at 279 us.
+.ic v(xdll.vtoi_s)={0.75*vdd}
 xpulse tap6 tap8 tap22 tap24 drive_en pp pn vddm vssm 0 pulsegen
 xcore pp pn drive_en xout vddh vddm_core vssm_core vddl vssl 0 core
 cxout xout 0 11.5p
@@ -58,9 +69,9 @@ cxout xout 0 11.5p
 * Print time to 12 digits. The default resolves only 1 ps at 1 ms, and steps
 * at a converter edge are shorter, which leaves repeated times in dll.txt.
 set numdgt=12
-save v(vddh) v(fe) v(xdll.tap32) v(xcore.ngate) v(xcore.pgate) i(vddm) i(vssm) v(xdll.hold)
+save v(vddh) v(fe) v(xdll.tap32) v(xcore.ngate) v(xcore.pgate) i(vddm) i(vssm) v(xdll.hold) i(vlinedd) i(vliness)
 echo "running 52 cycles"
 tran 20n 1.5971m 0 50n
-wrdata dll.txt v(vddh) v(fe) v(xdll.tap32) v(xcore.ngate) v(xcore.pgate) i(vddm) i(vssm) v(xdll.hold)
+wrdata dll.txt v(vddh) v(fe) v(xdll.tap32) v(xcore.ngate) v(xcore.pgate) i(vddm) i(vssm) v(xdll.hold) i(vlinedd) i(vliness)
 .endc
 .end

@@ -33,7 +33,16 @@ cwhold hold VSS 2f $ wire load
 * The cells, the pump and the front end all mirror this branch. NBIAS and
 * PBIAS are the gates of its two diodes, so a copy of a cell's footer or
 * header carries exactly the cell's own current at every corner.
-xvtoi_line NBIAS hold VDDM VDDM sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ locks the slow corner 40 mV above VSSM
+* The precharged hold node gives the V-to-I device its full span as drive,
+* which drew 1.6 uA at the fast corner and loaded the medium pair while the
+* ladder came up. A long PMOS with its gate at VSS therefore limits the
+* branch to about 2, 6 and 10 nA at slow, typical and fast, against lock
+* currents near 1.1, 0.4 and 0.26 nA. It sits in triode at lock, where it
+* drops a few tens of millivolts, so the V-to-I device is widened to keep
+* the slow lock above VSSM.
+xlimit vtoi_s VSS VDDM VDDM sg13_lv_pmos w=0.15u l=200u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate at VSS for the flattest limit over the corners, about 0.6 nA of gate leakage at typical
+xvtoi_line NBIAS hold vtoi_s VDDM sg13_hv_pmos w=48u l=1u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ locks the slow corner about 70 mV above VSSM
+cwvtoi_s vtoi_s VSS 2f $ wire load
 xnstarve NBIAS NBIAS VSSM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpmirror_line PBIAS NBIAS VSSM VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2x, the headers carry twice the footer current
 xpstarve PBIAS PBIAS VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -9,7 +9,7 @@ from . import motional
 from .motional import MeasurementError
 
 
-COLUMNS = ("vddh", "fe", "tap32", "ngate", "pgate", "iddm", "issm", "hold")
+COLUMNS = ("vddh", "fe", "tap32", "ngate", "pgate", "iddm", "issm", "hold", "iddm_line", "issm_line")
 CELLS = 32
 FRONTEND_DELAY = 0.5e-6
 
@@ -121,6 +121,14 @@ def average_power(time, voltage_high, current_high, voltage_low, current_low, st
     return float(np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
+def average_current(time, current, start, stop):
+    """Mean current between two times."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasurementError("too few points in the current window")
+    return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
 def measure(path, pre_edges=2, run_edges=20, held_edges=30, frontend_delay=FRONTEND_DELAY):
     """Every figure of the bench from its wrdata file."""
     time, wave = load(path)
@@ -156,11 +164,22 @@ def measure(path, pre_edges=2, run_edges=20, held_edges=30, frontend_delay=FRONT
 
     # Weigh held and running cycles as in RUN, 2 running in every 32
     vddm, vssm = 0.75 * vdd, 0.25 * vdd
-    held_power = average_power(time, vddm, wave["iddm"], vssm, wave["issm"],
-                         fe_edges[run_end], fe_edges[held_end - 1])
-    running = average_power(time, vddm, wave["iddm"], vssm, wave["issm"],
-                            fe_edges[run_end - 4], fe_edges[run_end])
+    iddm = wave["iddm"] + wave["iddm_line"]
+    issm = wave["issm"] + wave["issm_line"]
+    held_power = average_power(time, vddm, iddm, vssm, issm, fe_edges[run_end], fe_edges[held_end - 1])
+    running = average_power(time, vddm, iddm, vssm, issm, fe_edges[run_end - 4], fe_edges[run_end])
     power = (30 * held_power + 2 * running) / 32
+
+    # Take the line's own current from VDDM, precharged and locked
+    # ngspice gives a source's current into its positive terminal, so the
+    # current drawn is its negative.
+    if pre_edges < 2:
+        raise MeasurementError("no whole precharged cycle")
+    line = -wave["iddm_line"]
+    start_current = average_current(time, line, fe_edges[0], fe_edges[pre_edges - 1])
+    held_current = average_current(time, line, fe_edges[run_end], fe_edges[held_end - 1])
+    running_current = average_current(time, line, fe_edges[run_end - 4], fe_edges[run_end])
+    locked_current = (30 * held_current + 2 * running_current) / 32
     return {
         "lock_cycles": lock,
         "droop_cells": droop,
@@ -169,6 +188,8 @@ def measure(path, pre_edges=2, run_edges=20, held_edges=30, frontend_delay=FRONT
         "dll_nw": 1e9 * power,
         "dll_held_nw": 1e9 * held_power,
         "dll_running_nw": 1e9 * running,
+        "dll_start_na": 1e9 * start_current,
+        "dll_locked_na": 1e9 * locked_current,
         "hold_v": hold,
         "cell_delay_us": 1e6 * float(np.mean(delays[run_end:held_end])) / CELLS,
     }

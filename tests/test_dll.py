@@ -32,7 +32,8 @@ def delays_for(edges, lock, droop_cells):
     return delays
 
 
-def write_bench(path, lock=5, droop=0.5, pn_pct=-1.0, pp_pct=2.0, power_nw=2.0, garble=False):
+def write_bench(path, lock=5, droop=0.5, pn_pct=-1.0, pp_pct=2.0, power_nw=2.0, start_na=0.0, held_na=0.0,
+                running_na=0.0, garble=False):
     """A wrdata file that the bench could have written, with known answers."""
     time = np.arange(0, 53.5 * PERIOD, 20e-9)
     edges = 1e-6 + PERIOD * np.arange(53)
@@ -44,12 +45,18 @@ def write_bench(path, lock=5, droop=0.5, pn_pct=-1.0, pp_pct=2.0, power_nw=2.0, 
     p_centre = edges - FE_DELAY + 0.75 * PERIOD + pp_pct / 100 * PERIOD
     ngate = square(time, n_centre - width / 2, width, 0.0, VDD)
     pgate = VDD - square(time, p_centre - width / 2, width, 0.0, VDD)
+    # Split the power between the pulse generator's sources and the line's
     current = power_nw * 1e-9 / (HIGH - LOW)
-    iddm = np.full_like(time, -current)
-    issm = np.full_like(time, current)
+    iddm = np.full_like(time, -0.25 * current)
+    issm = np.full_like(time, 0.25 * current)
+    iddm_line = np.full_like(time, -0.75 * current)
+    issm_line = np.full_like(time, 0.75 * current)
     hold = np.full_like(time, 0.5)
     vddh = np.full_like(time, VDD)
-    columns = [vddh, fe, tap, ngate, pgate, iddm, issm, hold]
+    line = np.where(time < edges[2], start_na, np.where(time < edges[22], running_na, held_na)) * 1e-9
+    iddm_line -= line
+    issm_line += line
+    columns = [vddh, fe, tap, ngate, pgate, iddm, issm, hold, iddm_line, issm_line]
     data = np.column_stack([x for column in columns for x in (time, column)])
     if garble:
         data = data[:, :-2]
@@ -71,6 +78,34 @@ def test_known_figures(bench):
     assert figures["pp_offset_pct"] == pytest.approx(2.0, abs=0.02)
     assert figures["dll_nw"] == pytest.approx(2.0, rel=0.01)
     assert figures["hold_v"] == pytest.approx(0.5)
+    assert figures["dll_start_na"] == pytest.approx(0.75 * 2.0 / (HIGH - LOW), rel=0.01)
+
+
+def test_power_counts_both_pairs(tmp_path):
+    print("adding the line's own current to the power")
+    figures = dll.measure(write_bench(tmp_path / "dll.txt", start_na=400.0, held_na=5.0, running_na=21.0))
+    line_na = 0.75 * 2.0 / (HIGH - LOW)
+    locked_na = (30 * 5.0 + 2 * 21.0) / 32
+    assert figures["dll_start_na"] == pytest.approx(400.0 + line_na, rel=0.01)
+    assert figures["dll_locked_na"] == pytest.approx(locked_na + line_na, rel=0.01)
+    assert figures["dll_nw"] == pytest.approx(2.0 + locked_na * (HIGH - LOW), rel=0.01)
+
+
+@pytest.mark.parametrize("start, held, running", [(30.0, 4.0, 9.0), (2.0, 60.0, 100.0)])
+def test_line_currents_follow_their_windows(tmp_path, start, held, running):
+    print(f"checking line currents of {start}, {held} and {running} nA")
+    figures = dll.measure(write_bench(tmp_path / "dll.txt", power_nw=0.0, start_na=start, held_na=held,
+                                      running_na=running))
+    assert figures["dll_start_na"] == pytest.approx(start, rel=0.01)
+    assert figures["dll_locked_na"] == pytest.approx((30 * held + 2 * running) / 32, rel=0.01)
+
+
+def test_line_current_keeps_its_sign():
+    print("averaging a current that the line returns")
+    time = np.linspace(0, 10e-6, 101)
+    current = np.where(time < 5e-6, -3e-9, 1e-9)
+    assert dll.average_current(time, current, 0, 4e-6) == pytest.approx(-3e-9)
+    assert dll.average_current(time, current, 0, 10e-6) == pytest.approx(-1e-9, rel=0.05)
 
 
 @pytest.mark.parametrize("lock, droop", [(3, -0.8), (10, 0.9)])
