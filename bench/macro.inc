@@ -7,7 +7,7 @@
 .param period=30.5135u
 
 * Locked hold voltage of the delay line at each corner, from bench/dll.sp
-.param hold={vdd < 1.15 ? 0.317 : (vdd < 1.25 ? 0.540 : 0.785)}
+.param hold={vdd < 1.15 ? 0.345 : (vdd < 1.25 ? 0.602 : 0.842)}
 
 * Presets of pins, rails and hold node
 * XIN swings about its own bias point in RUN, where the pad's leakage meets

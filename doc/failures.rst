@@ -313,3 +313,33 @@ rule, trtol 1, chgtol 1e-15, KLU) and a step of T/500 the 66-cycle run
 completes in 7 CPU minutes at typical. Gear with chgtol 1e-16 and gmin 1e-15
 also completes, and both give the same VDDD current within 0.3 %
 (20.10 and 20.15 nA), so bench/sequencer_power.sp keeps the macro setting.
+
+Pierce trip point 60 mV under mid
+---------------------------------
+The first Pierce pair, a 6 um PMOS against a single 12 um NMOS, biased both
+pins about 60 mV under VDDH/2 at every corner (0.490, 0.538 and 0.595 V at
+slow, typical and fast). The long NMOS has a lower threshold than the PMOS,
+because it lacks the halo implant of a short device. The pull-down is now
+eight 0.55 um segments in series, each with the raised threshold of a short
+device, and the PMOS length sets the trip point. The start-up bench gives
+-2.7, +2.6 and +2.1 mV against VDDH/2 at typical, slow and fast, and the
+negative resistance rose to 682, 451 and 620 kOhm.
+
+Precharged delay line loads the medium pair
+-------------------------------------------
+With the hold node precharged to VSSM, the line's V-to-I device had its full
+span as drive and drew up to 1.6 uA at fast while the ladder came up. A
+200 um PMOS with its gate at VSS now limits the branch to a few nanoamps
+above the lock current at each corner, and the V-to-I device is widened so
+the slow corner still locks above VSSM. The line draws 21, 7.7 and 48 nA
+while precharged and 4.5, 5.0 and 23 nA locked at typical, slow and fast
+(bench/dll.sp design runs). The limiter's gate leaks about 0.6 nA at typical.
+
+Medium and low spans droop past their budget at fast
+----------------------------------------------------
+Loaded with the blocks' own currents (5.4, 8.1 and 55 nA on the medium pair
+at typical, slow and fast), the ladder at fe/8 droops 91 mV on the medium
+span and 41 mV on the low span at fast in the model's settled ladder run,
+against 18 and 10 mV. The locked line's fast-corner current, about five
+times the typical one, is the cause. It is not mended yet: either the line's
+current at fast or the ladder's flying capacitors must change.
