@@ -33,8 +33,10 @@
 * edges and the solve failed. ngspice holds trtol at 1 while d_cosim devices
 * are present. No node shunt is set, because 1e15 ohm at the crystal's
 * internal nodes, hundreds of volts from ground, adds about 27 % to its loss.
+* gmin is cut to 10 fS because the slow corner's operating point failed at
+* the default of 1 pS on a pad diode once the delay line had its limiter.
 .param step_divisor=500
-.option method=trap trtol=1 chgtol=1e-15 klu
+.option method=trap trtol=1 chgtol=1e-15 klu gmin=1e-14
 .tran {period/step_divisor} {ncycles*period} 0 {period/step_divisor}
 .save v(xin) v(xout) v(clk) v(clk_valid) v(xcraxo.xcore.pgate) v(xcraxo.xcore.ngate) i(vpre) i(vh) i(vd)
 .save v(xcraxo.vddl) v(xcraxo.vssl) v(xcraxo.vddm) v(xcraxo.vssm)

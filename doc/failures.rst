@@ -343,3 +343,13 @@ span and 41 mV on the low span at fast in the model's settled ladder run,
 against 18 and 10 mV. The locked line's fast-corner current, about five
 times the typical one, is the cause. It is not mended yet: either the line's
 current at fast or the ladder's flying capacitors must change.
+
+Slow-corner operating point of the macro decks
+----------------------------------------------
+Once the delay line had its current limiter and the Pierce pull-down its
+eight segments, the operating point of every whole-macro deck failed at the
+slow corner, with a singular matrix at the XIN pad's secondary resistor and a
+timestep too small on its diode. KLU off, more gmin and source steps and an
+initial condition on the limiter's node did not help. A gmin of 10 fS in
+place of the 1 pS default converges at every corner, and bench/macro.inc sets
+it.
