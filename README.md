@@ -17,7 +17,7 @@ switched-capacitor ladder makes the medium and low supplies from VDDH.
 ```
 
 ```
-make && make run   # build the sequencer views, run the steady whole-macro bench at typical and print its figures (about 23 CPU minutes)
+make && make run   # build the sequencer views, run the steady whole-macro bench at typical and print its figures (about 29 CPU minutes)
 make test          # unit tests of the measurement code
 ```
 
@@ -33,12 +33,12 @@ the tests and the sign-off.
 |---|---|---|
 | core | circuit/core.spice | level converters and switch pair, first cut |
 | ladder | circuit/ladder.spice | first cut, settles within 10 mV in 40 cycles at every corner |
-| startup | circuit/startup.spice | first cut, meets its negative resistance at every corner, biases XIN to mid through about 0.4 Gohm in RUN |
+| startup | circuit/startup.spice | first cut, trip point within 3 mV of VDDH/2 and at least 451 kOhm of negative resistance at every corner, biases XIN to mid through about 0.4 Gohm in RUN |
 | xtalpad | circuit/xtalpad.spice | kit analog pad with 1 pF, and a merged form for long runs |
 | frontend | circuit/frontend.spice | first cut, qualifies on VDDH at every corner, stops on the medium pair |
 | outbuf | circuit/outbuf.spice | first cut, run in power-down and in 100-cycle whole-macro runs |
 | gaptimer | circuit/gaptimer.spice | ratioed to the period, meets its window at every corner |
-| dll, pulsegen | circuit/dll.spice, circuit/pulsegen.spice | lock at every corner, both pulses within T/32 of the XOUT extremes |
+| dll, pulsegen | circuit/dll.spice, circuit/pulsegen.spice | lock at every corner, both pulses within T/32 of the XOUT extremes with FE from a source, precharged line limited to 48 nA at fast |
 | sequencer | rtl/sequencer.sv | synthesised to kit cells, through the OpenROAD flow, reset-tested in Icarus, and a d_cosim form |
 | craxo | circuit/craxo.spice | assembled, runs 100 cycles from the RUN preset at every corner in CI, with the front end stopping on the medium pair |
 | model | model/, tools/model_bench.py | real-number model in Icarus, its parameters from block runs at each corner |
@@ -58,11 +58,12 @@ every whole-macro row that needs the running loop stays open
 
 Every figure below comes from the schematic, run by `signoff run
 signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
-0 C, fast 1.3 V 70 C), except where a row says otherwise. The run was on a clean clone of 08fbfe8, and CI took 39 minutes on 8 cores.
+0 C, fast 1.3 V 70 C), except where a row says otherwise. The run was on a clean clone of c219b38, and CI took 40 minutes on 8 cores.
 
 | Figure | Typical | Slow | Fast | Bench | CPU per corner |
 |---|---|---|---|---|---|
-| start-up negative resistance, derived rails at 0 V (kOhm) | 296 | 225 | 298 | bench/startup.sp | 3 s |
+| start-up negative resistance, derived rails at 0 V (kOhm) | 682 | 451 | 620 | bench/startup.sp | 3 s |
+| start-up trip point against VDDH/2, derived rails at 0 V (mV) | -2.7 | +2.6 | +2.1 | bench/startup.sp | same run |
 | VDDM and VSSM centre against VDDH/2 after 40 ladder cycles from 0 V (mV) | -6.2 | -9.3 | -6.4 | bench/ladder.sp | 12 s |
 | merged pad against kit pad, capacitance (%) | 0.0001 | 0.0001 | 0.0001 | bench/pad.sp | 2 s |
 | merged pad against kit pad, leakage (%) | 3.9 | 9.2 | 0.4 | bench/pad.sp | 2 s |
@@ -71,13 +72,13 @@ signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
 | front end on VDDH, cycles to settled duty from a cold start | 2 | 2 | 1 | bench/frontend.sp | 150 s |
 | front end on VDDH, duty at 160 mVpp (%) | 49.7 | 42.4 | 53.6 | bench/frontend.sp | same run |
 | front end on VDDH, least qualifying swing of the sweep (mVpp) | 99.8 | 114.7 | 114.7 | bench/frontend.sp | same run |
-| delay-line lock from precharge (cycles) | 4 | 2 | 12 | bench/dll.sp | 5.5 min |
-| delay-line droop over 30 held cycles (cells) | -0.008 | -0.002 | -0.14 | bench/dll.sp | same run |
-| N and P pulse centres against the XOUT extremes (% of period) | -0.38, -1.58 | +0.33, -1.23 | -0.88, -1.71 | bench/dll.sp | same run |
+| delay-line lock from precharge (cycles) | 7 | 5 | 12 | bench/dll.sp | 5.5 min |
+| delay-line droop over 30 held cycles (cells) | -0.008 | -0.001 | -0.15 | bench/dll.sp | same run |
+| N and P pulse centres against the XOUT extremes (% of period) | -0.29, -1.61 | +0.27, -2.01 | -0.92, -1.67 | bench/dll.sp | same run |
 | analog current in power-down (nA) | 1.35 (design run) | not run | 6.41 | bench/powerdown.sp | about 1 min |
 | settled swing at the crystal pins (mVpp), model | 162.9 | 140.7 | 175.8 | tools/model_bench.py | 3 min |
-| power-down to CLK_VALID from 1 mVpp (s), model | 0.366 | 0.499 | 0.364 | tools/model_bench.py | same run |
-| model against transistors, energy injected per cycle at 160 mVpp (%) | 2.53 | 7.92 | 0.02 | tools/model_bench.py | same run |
+| power-down to CLK_VALID from 1 mVpp (s), model | 0.150 | 0.231 | 0.166 | tools/model_bench.py | same run |
+| model against transistors, energy injected per cycle at 160 mVpp (%) | 2.45 | 8.09 | 0.12 | tools/model_bench.py | same run |
 | failed checks of the sequencer bench around the model, Icarus | 0 of 24254 | | | bench/logic/sequencer_tb.sv | 1 s |
 | sequencer outputs unknown after reset from unknown state, Icarus | 0 of 248 checks | | | bench/logic/reset_tb.sv | 1 s |
 | sequencer through the stock OpenROAD flow: route and antenna violations, worst setup and hold slack over slow and fast with 5 % derate | 0, 15255 ns, 0.10 ns | | | flow/sequencer, tools/flow_bench.py | 70 s |
@@ -95,20 +96,19 @@ run. Its transistor side for the energy row is the core with the crystal,
 pads and load capacitors, driven for 8 cycles by bench pulses of the width and
 position that its own delay-line run measured.
 
-Whole-macro figures from the same kind of CI run, on a clean clone of
-08fbfe8 (schematic, 100 cycles from the RUN preset, no node shunts). They
-describe a macro whose front end stops on the medium pair, so the power and
-balance figures hold no driver pulses.
+Whole-macro figures from the same CI run on c219b38 (schematic, 100 cycles
+from the RUN preset, no node shunts). They describe a macro whose front end
+stops on the medium pair, so the power and balance figures hold no driver
+pulses, and balance240 meets its row only for that reason.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| steady cycle errors of 100 | 109 | 99 | 98 |
-| steady macro power from VDDH (nW) | 6.20 | 1.05 | 109.4 |
+| steady cycle errors of 100 | 103 | 99 | 98 |
+| steady macro power from VDDH (nW) | 8.84 | 1.05 | 106.5 |
 | sequencer power from VDDD, gate netlist in RUN (nW) | 24.1 | not run | not run |
-| balance80 surplus (%) | -103.0 | -101.0 | -114.5 |
-| balance240 surplus (%) | -109.0 | -224.4 | -111.0 |
-| CPU per run, steady / balance80 / balance240 (s) | 950 / 307 / 1155 | 299 / 315 / 1654 | 309 / 316 / 316 |
+| balance80 surplus (%) | -103.2 | -101.1 | run stopped |
+| balance240 surplus (%) | -117.6 | -148.0 | -111.8 |
+| CPU per run, steady / balance80 / balance240 (s) | 1292 / 343 / 1155 | 343 / 348 / 2011 | 345 / stopped / 350 |
 
-That CI run took 2330 s on 8 cores and ended SIGNOFF FAIL on one stale
-pending row (balance_240mv, met at every corner because no pulse runs), which
-was then dropped from signoff/pending.
+The balance80 run at fast stopped after one cycle with a timestep too small
+on the XIN pad's diode, which signoff/pending records.
