@@ -141,11 +141,32 @@ def measure(directory):
     return figures
 
 
+def measure_cold(directory):
+    """Figures of the cold start beside the start-up inverter."""
+    time, wave = read(Path(directory) / "cold.txt")
+    supply = float(wave["vddh"][0])
+    enabled = enable_time(time, wave["en"], supply)
+    figures = {"start_cycles": start_cycles(time, wave["fe"], supply, enabled)}
+    figures["xin_enable_mv"] = 1e3 * float(np.interp(enabled, time, wave["xin"]))
+    rises, falls, _ = cycles.logic_edges(time, wave["fe"], supply)
+    figures["fe_rises"] = int(np.count_nonzero(rises > enabled))
+    duties = cycles.duty_cycles(rises[rises > enabled], falls)
+    if len(duties):
+        figures["duty_pct"] = float(duties[-1])
+    return figures
+
+
 def main(argv):
-    if len(argv) > 2:
-        sys.exit("usage: python3 -m craxo_meas.frontend [DIRECTORY]")
-    directory = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
-    motional.report("frontend", measure, directory)
+    arguments = argv[1:]
+    cold = "--cold" in arguments
+    arguments = [argument for argument in arguments if argument != "--cold"]
+    if len(arguments) > 1:
+        sys.exit("usage: python3 -m craxo_meas.frontend [--cold] [DIRECTORY]")
+    directory = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
+    if cold:
+        motional.report("frontend_cold", measure_cold, directory)
+    else:
+        motional.report("frontend", measure, directory)
 
 
 if __name__ == "__main__":

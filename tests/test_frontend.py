@@ -111,3 +111,34 @@ def test_measure_fails_on_missing_or_garbled_files(tmp_path):
     (tmp_path / "start.txt").write_text("0 1 2\nnot numbers\n")
     with pytest.raises(MeasurementError):
         frontend.measure(tmp_path)
+
+
+def write_cold(path, time, fe, xin_level=0.05):
+    xin = np.full_like(time, xin_level)
+    columns = [fe, xin, enable(time), np.full_like(time, SUPPLY)]
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path / "cold.txt", data)
+
+
+def test_cold_start_figures(tmp_path):
+    time, fe = square([0.8] * 9 + [0.45] * 31)
+    write_cold(tmp_path, time, fe, xin_level=0.046)
+    figures = frontend.measure_cold(tmp_path)
+    assert figures["start_cycles"] == 10
+    assert figures["fe_rises"] == 40
+    assert figures["duty_pct"] == pytest.approx(45, abs=0.5)
+    assert figures["xin_enable_mv"] == pytest.approx(46, abs=0.1)
+
+
+def test_cold_start_without_edges_fails_the_row(tmp_path):
+    time = np.linspace(0, ENABLE + 40 * PERIOD, 8000)
+    write_cold(tmp_path, time, np.zeros_like(time))
+    figures = frontend.measure_cold(tmp_path)
+    assert figures["start_cycles"] >= 40
+    assert figures["fe_rises"] == 0
+    assert "duty_pct" not in figures
+
+
+def test_cold_start_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        frontend.measure_cold(tmp_path)
