@@ -32,7 +32,7 @@ the tests and the sign-off.
 | Block | File | State |
 |---|---|---|
 | core | circuit/core.spice | level converters and switch pair, first cut |
-| ladder | circuit/ladder.spice | first cut, settles within 10 mV in 40 cycles at every corner |
+| ladder | circuit/ladder.spice | first cut, after 40 cycles from 0 V the centre of VDDM and VSSM lies within 10 mV of VDDH/2 at every corner |
 | startup | circuit/startup.spice | first cut, trip point within 3 mV of VDDH/2 and at least 451 kOhm of negative resistance at every corner, biases XIN to mid through about 0.4 Gohm in RUN |
 | xtalpad | circuit/xtalpad.spice | kit analog pad with 1 pF, and a merged form for long runs |
 | frontend | circuit/frontend.spice | first cut, qualifies on VDDH at every corner, stops on the medium pair |
@@ -99,7 +99,9 @@ position that its own delay-line run measured.
 Whole-macro figures from the same CI run on c219b38 (schematic, 100 cycles
 from the RUN preset, no node shunts). They describe a macro whose front end
 stops on the medium pair, so the power and balance figures hold no driver
-pulses, and balance240 meets its row only for that reason.
+pulses. The macro power and balance240 rows are met only for that reason, so
+both stay open in signoff/pending until a run with the loop pulsing measures
+them.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
