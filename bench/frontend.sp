@@ -30,7 +30,8 @@ cfe fe 0 8f
 * Step control
 * The femtofarad nodes of the starved stages need a charge tolerance far below
 * the 10 fC default, or the step grows into a regenerative edge and the
-* Newton solve fails (doc/failures.rst).
+* Newton solve fails (doc/failures.rst). The maximum step is T/2000, because
+* at T/500 runs at the slow corner stopped at random comparator edges.
 .option method=trap trtol=0.3 chgtol=1e-18
 
 .control
@@ -38,9 +39,17 @@ set num_threads=1
 set numdgt=12
 save v(fe) v(xin) v(en) v(vddh)
 
+* Drop the transit time of the pad diode to VSS
+* Its 0.7 us transit time with the soft breakdown that sets the pad's
+* leakage stopped the 130 mVpp run at slow with a timestep too small at the
+* pad. The transit time acts only under forward bias, which XIN never
+* reaches here.
+altermod darea tt=0
+altermod dperim tt=0
+
 * Cold start at 160 mVpp
 echo "cold start at 160 mVpp"
-tran 20n 734u 0 61n
+tran 5n 734u 0 15n
 wrdata start.txt v(fe) v(xin) v(en) v(vddh)
 
 * Qualification sweep, each run from a cold start
@@ -49,7 +58,7 @@ foreach mvpp 70 80 85 90 100 115 130
   let half = 0.5*v(vddh)[0]
   alter @vxin[sin] = [ $&half $&amplitude 32768 ]
   echo "cold start at $mvpp mVpp"
-  tran 20n 734u 0 61n
+  tran 5n 734u 0 15n
   wrdata qualify_$mvpp v(fe) v(xin) v(en) v(vddh)
 end
 .endc

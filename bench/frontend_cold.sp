@@ -70,9 +70,9 @@ cwxout xout 0 20f
 .nodeset v(xstartup.n5)=0 v(xstartup.n6)=0 v(xstartup.n7)=0 v(xstartup.ns)=0
 
 * Step control
-* The charge tolerance and trtol are those of bench/frontend.sp. KLU and a
-* 10 fS gmin find the power-down operating point, where the pins float on
-* the pads' leakage.
+* The charge tolerance, trtol and T/2000 maximum step are those of
+* bench/frontend.sp. KLU and a 10 fS gmin find the operating point with the
+* pins preset.
 .option method=trap trtol=0.3 chgtol=1e-18 klu gmin=1e-14
 
 .control
@@ -90,7 +90,7 @@ altermod dperim tt=0
 
 echo "cold start with the start-up inverter, 40 cycles"
 
-tran 20n 1.223m 0 61n
+tran 5n 1.223m 0 15n
 wrdata cold.txt v(fe) v(xin) v(fe_en) v(vddh)
 rusage traniter accept totaltime
 .endc

@@ -65,7 +65,7 @@ xcin XIN in cap_cmim w=10u l=10u $ 150 fF against about 12 fF of gate
 * Two anti-parallel pairs in series, so each element sees half the output
 * swing. The devices are narrow and long, so that at the fast corner the
 * string stays well above the coupling capacitor's 32 kHz impedance, and the
-* settling switch below brings the bias in at the slow corner. Each well is
+* settling switches below bring the bias in on VDDH. Each well is
 * tied to its own source, since a well at the rail raises the threshold.
 xpr_a1 pr pr amp amp sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpr_b1 amp amp pr pr sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -74,17 +74,40 @@ xpr_b2 pr pr in in sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0
 cwpr pr VSS 0.5f
 cwin in VSS 1f
 
-* Settling switch
-* Enabling on VDDH kicks the gate high through the capacitor, and the gate
-* then discharges through a diode into amp. The diode current, and with it
-* the switch conductance, falls as the kick capacitance over the time since
-* enable at every corner, so the bias settles at once and the signal passes
-* from the second cycle on.
-xsettle_kick high settle cap_cmim w=5u l=5u $ about 37 fF
-xsettle_diode settle settle amp VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsettle in settle amp VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ thick oxide, a thin one leaks nanoamps at fast
-xsettle_hold settle high_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-cwsettle settle VSS 0.5f
+* Input reference on VDDH
+* A diode-connected copy of the load sits at the gain stage's own trip point
+* and carries no signal, so the settling switches below see only the input
+* swing. It runs on VDDH alone.
+xref_p1 ref_p ref top1 top sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same devices as the load
+xref_p2 ref ref ref_p top sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xref_n2 ref ref ref_n VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xref_n1 ref_n ref ref_foot VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xref_foot ref_foot high bot1 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off on the medium pair
+cwref ref VSS 1f
+cwref_p ref_p VSS 0.5f
+cwref_n ref_n VSS 0.5f
+cwref_foot ref_foot VSS 0.5f
+
+* Settling switches
+* Enabling on VDDH kicks the N gate up and the P gate down through the
+* capacitors, and each gate then relaxes through its diode into ref. Each
+* diode current falls as n Vt Ckick / t whatever the corner, so the input
+* time constant grows as roughly t/8 from the enable. The input therefore
+* follows XIN's DC while the start-up inverter moves it over the first
+* cycles, and passes the signal soon after. The N and P switches conduct
+* equally at ref, so their rectification of the input swing cancels. A
+* single switch, or one that returned the input to amp, pulled the input
+* bias by a large part of the swing.
+xkick_n high settle_n cap_cmim w=10u l=10u $ about 150 fF, as the coupling capacitor
+xdiode_n settle_n settle_n ref VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsettle_n in settle_n ref VSS sg13_lv_nmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 3x the diode
+xhold_n settle_n high_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick_p high_n settle_p cap_cmim w=10u l=10u $ matched to the N kick
+xdiode_p settle_p settle_p ref VDDH sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsettle_p in settle_p ref VDDH sg13_lv_pmos w=0.45u l=1u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 3x the diode
+xhold_p settle_p high VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwsettle_n settle_n VSS 0.5f
+cwsettle_p settle_p VSS 0.5f
 
 * Gain stage, double stacked
 xcore_p1 core_p in top1 top sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ short and wide, carries the header current at slow
@@ -137,9 +160,9 @@ cwsch_n sch_n VSS 0.5f
 cwsch sch VSS 1f
 
 * Hysteresis, on VDDH only
-xhys_n hys_top sch sch_n VSS sg13_lv_nmos w=0.15u l=1.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the upper threshold, 45 mV under the bias at the input
-xhys_p hys_bot sch sch_p top sg13_lv_pmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ lower threshold 28 mV over the bias, which settles about 18 mV low
-xhys_top hys_top high_n VDDH VDDH sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide, so the upper threshold holds at slow
+xhys_n hys_top sch sch_n VSS sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the falling threshold
+xhys_p hys_bot sch sch_p top sg13_lv_pmos w=0.35u l=0.5u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ sets the rising threshold
+xhys_top hys_top high_n VDDH VDDH sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide, so the falling threshold holds at slow
 xhys_bot hys_bot high VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwhys_top hys_top VSS 0.5f
 cwhys_bot hys_bot VSS 0.5f

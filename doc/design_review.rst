@@ -213,3 +213,9 @@ run yet and stands in signoff/pending.
      - Trip point within 5 mV of VDDH/2, XOUT's DC held within 8 mV of mid at
        the end of LOCK.
      - startup bench (trip_error_mv), handoff bench (xout_dc_mv, open)
+   * - R31
+     - major
+     - After power-down the start-up inverter steps XIN's DC by up to 0.5 V
+       after enable, and FE stayed silent for 41 cycles at slow.
+     - Input returned to a trip-point replica by matched kicked switches.
+     - frontend_cold bench (start_cycles)

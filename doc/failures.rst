@@ -353,3 +353,34 @@ timestep too small on its diode. KLU off, more gmin and source steps and an
 initial condition on the limiter's node did not help. A gmin of 10 fS in
 place of the 1 pS default converges at every corner, and bench/macro.inc sets
 it.
+
+Front end silent after a cold start beside the start-up inverter
+----------------------------------------------------------------
+After a long power-down the pads' leakage leaves XIN near 0 V at slow and
+near 1.15 V at fast. The start-up inverter, enabled with the front end,
+moves XIN to its bias within a few cycles, and the coupling capacitor passed
+that step onto the gain stage's input. The settling switch of the first cut
+conducted only while its kicked gate still held charge, a few microseconds,
+so the input then followed through the pseudo-resistor alone. At slow FE
+gave one edge in 41 cycles, at typical the duty cycle settled after 13 and
+at fast after 2 (bench/frontend_cold.sp, schematic). bench/frontend.sp could
+not see it, because it holds XIN at VDDH/2 from before the enable.
+
+The input is now returned to a replica of the gain stage's trip point by an
+N and a P switch whose kicked gates relax through matched diodes, so their
+conductance falls as the time since enable at every corner and their
+rectification of the swing cancels. The first switch returned the input to
+amp, which swings three times the input, and so pulled the bias below the
+trip point. The hysteresis had been centred on that offset, and with the
+input at the trip point it left FE stuck high at fast, so both of its
+devices were resized for the new bias.
+
+The cold start also met a fault of the kit's pad diode to VSS. Its 0.7 us
+transit time, together with the soft breakdown that sets the pad's leakage,
+stopped the run with a timestep too small at the first fast edge once the
+pins sat at their power-down levels, under either integration rule and any
+tolerance tried. The transit time acts only under forward bias, which the
+pins never reach in the front-end benches, so both front-end decks set it to
+zero with altermod. The operating point with free pins failed at typical, so
+the cold start presets the pins at their power-down levels, found by a DC
+sweep of each pin at each corner.

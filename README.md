@@ -69,9 +69,10 @@ signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
 | merged pad against kit pad, leakage (%) | 3.9 | 9.2 | 0.4 | bench/pad.sp | 2 s |
 | gap timer trip, FE stopped high / low (periods) | 0.961 / 0.952 | 1.029 / 1.027 | 0.951 / 0.943 | bench/gaptimer.sp | 18 s |
 | gap timer power running / off (nW / pW) | 5.8 / 0.14 | 3.7 / 0.005 | 11.2 / 15.7 | bench/gaptimer.sp | same run |
-| front end on VDDH, cycles to settled duty from a cold start | 2 | 2 | 1 | bench/frontend.sp | 150 s |
-| front end on VDDH, duty at 160 mVpp (%) | 49.7 | 42.4 | 53.6 | bench/frontend.sp | same run |
-| front end on VDDH, least qualifying swing of the sweep (mVpp) | 99.8 | 114.7 | 114.7 | bench/frontend.sp | same run |
+| front end on VDDH, cycles to settled duty from a cold start | 2 | 1 | 2 | bench/frontend.sp | 7 min |
+| front end on VDDH, duty at 160 mVpp (%) | 45.5 | 48.3 | 48.5 | bench/frontend.sp | same run |
+| front end on VDDH, least qualifying swing of the sweep (mVpp) | 114.7 | 89.8 | 114.7 | bench/frontend.sp | same run |
+| front end beside the start-up inverter, pins from their power-down levels, cycles to settled duty | 3 | 3 | 3 | bench/frontend_cold.sp | 19 min |
 | delay-line lock from precharge (cycles) | 7 | 5 | 12 | bench/dll.sp | 5.5 min |
 | delay-line droop over 30 held cycles (cells) | -0.008 | -0.001 | -0.15 | bench/dll.sp | same run |
 | N and P pulse centres against the XOUT extremes (% of period) | -0.29, -1.61 | +0.27, -2.01 | -0.92, -1.67 | bench/dll.sp | same run |
@@ -82,6 +83,10 @@ signoff/craxo.toml` in CI on a clean clone (typical 1.2 V 27 C, slow 1.1 V
 | failed checks of the sequencer bench around the model, Icarus | 0 of 24254 | | | bench/logic/sequencer_tb.sv | 1 s |
 | sequencer outputs unknown after reset from unknown state, Icarus | 0 of 248 checks | | | bench/logic/reset_tb.sv | 1 s |
 | sequencer through the stock OpenROAD flow: route and antenna violations, worst setup and hold slack over slow and fast with 5 % derate | 0, 15255 ns, 0.10 ns | | | flow/sequencer, tools/flow_bench.py | 70 s |
+
+The front-end rows come from design runs of the committed front end
+(schematic, `signoff sim` at each corner), not yet from a CI run. Both front-end decks set
+the transit time of the pad diode to VSS to zero (doc/failures.rst).
 
 The power-down row is held at the fast corner only, and CI runs it there;
 the typical figure comes from an earlier design run of the same bench. signoff
