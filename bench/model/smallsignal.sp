@@ -37,6 +37,12 @@ cloadout_s xout_s 0 10p
 cp_s xin_s xout_s 1.5p
 itest_s xout_s xin_s dc 0 ac 1
 
+* Guess for the settling switches' gates
+* In DC each gate hangs on its diode's leakage, so the operating point needs
+* a starting guess near the reference.
+.nodeset v(xfrontend_a.settle_n)={0.5*vdd} v(xfrontend_a.settle_p)={0.5*vdd}
+.nodeset v(xfrontend_s.settle_n)={0.5*vdd} v(xfrontend_s.settle_p)={0.5*vdd}
+
 * RUN between pulses, both switches off, driven across the pins
 * The front end is left out because its 150 fF coupling capacitor in series
 * with about 12 fF of gate adds near 0.1 % to each pin. The resistor stands
