@@ -94,8 +94,8 @@ cwref_foot ref_foot VSS 0.5f
 * diode current falls as n Vt Ckick / t whatever the corner, so the input
 * time constant grows as roughly t/8 from the enable. The input therefore
 * follows XIN's DC while the start-up inverter moves it over the first
-* cycles, and passes the signal soon after. The N and P switches conduct
-* equally at ref, so their rectification of the input swing cancels. A
+* cycles, and passes the signal soon after. The N and P switches are sized
+* to conduct equally at ref, so their rectification of the input swing cancels. A
 * single switch, or one that returned the input to amp, pulled the input
 * bias by a large part of the swing.
 xkick_n high settle_n cap_cmim w=10u l=10u $ about 150 fF, as the coupling capacitor

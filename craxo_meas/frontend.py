@@ -109,14 +109,21 @@ def qualification(runs):
     return swings[index], below
 
 
-def measure(directory):
-    directory = Path(directory)
-    time, wave = read(directory / "start.txt")
+def start_figures(path):
+    """Start cycles of one start run, with its duty cycles, FE rises after enable and XIN at enable in mV."""
+    time, wave = read(path)
     supply = float(wave["vddh"][0])
     enabled = enable_time(time, wave["en"], supply)
     figures = {"start_cycles": start_cycles(time, wave["fe"], supply, enabled)}
     rises, falls, _ = cycles.logic_edges(time, wave["fe"], supply)
-    duties = cycles.duty_cycles(rises[rises > enabled], falls)
+    rises = rises[rises > enabled]
+    xin_enable_mv = 1e3 * float(np.interp(enabled, time, wave["xin"]))
+    return figures, cycles.duty_cycles(rises, falls), rises, xin_enable_mv
+
+
+def measure(directory):
+    directory = Path(directory)
+    figures, duties, _, _ = start_figures(directory / "start.txt")
     if len(duties) == 0:
         raise MeasurementError("FE has no whole cycle at 160 mVpp")
     figures["duty_pct"] = float(duties[-1])
@@ -143,14 +150,9 @@ def measure(directory):
 
 def measure_cold(directory):
     """Figures of the cold start beside the start-up inverter."""
-    time, wave = read(Path(directory) / "cold.txt")
-    supply = float(wave["vddh"][0])
-    enabled = enable_time(time, wave["en"], supply)
-    figures = {"start_cycles": start_cycles(time, wave["fe"], supply, enabled)}
-    figures["xin_enable_mv"] = 1e3 * float(np.interp(enabled, time, wave["xin"]))
-    rises, falls, _ = cycles.logic_edges(time, wave["fe"], supply)
-    figures["fe_rises"] = int(np.count_nonzero(rises > enabled))
-    duties = cycles.duty_cycles(rises[rises > enabled], falls)
+    figures, duties, rises, xin_enable_mv = start_figures(Path(directory) / "cold.txt")
+    figures["xin_enable_mv"] = xin_enable_mv
+    figures["fe_rises"] = len(rises)
     if len(duties):
         figures["duty_pct"] = float(duties[-1])
     return figures
